@@ -1,0 +1,45 @@
+testmode: TM=01 static gain at 10 MHz, then the normal-mode mixer-and-buffer conversion gain
+.include circuits/rxfront.sp
+.include benches/fixture.inc
+.include benches/rf_source.inc
+.include benches/probes/hbt_rxfront.inc
+.param lo_dbm = -10
+.param lo_on = 0
+.param prf = -46
+.param rf_on = 0
+.param rf_ac = 0
+.param t_rf = 0
+.param atest_amp = 0.02
+.param tm0_level = 1
+
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+vtm0 tm0 0 {tm0_level*vddd}
+vtm1 tm1 0 0
+
+.save v(ifp) v(ifn) v(atest) v(xdut.mixin) v(xdut.tsth) v(xdut.lodp) v(xdut.lodn)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* TM=01, 10 MHz tone at ATEST, LO pins quiet
+tran 50p 200n 0 50p
+let vif = v(ifp) - v(ifn)
+let vmix = v(xdut.mixin)
+wrdata tm01.txt vif vmix
+wrdata nodes_tm01.txt all
+
+* normal mode, RF at -46 dBm and the LO on
+alterparam tm0_level = 0
+alterparam atest_amp = 0
+alterparam rf_on = 1
+alterparam lo_on = 1
+reset
+tran 5p 40n 0 5p
+let vif = v(ifp) - v(ifn)
+let vmix = v(xdut.mixin)
+wrdata normal.txt vif vmix
+.endc
+.end

@@ -1,0 +1,7 @@
+* Lumped inductor with the series loss of a Q = 10 spiral at 2.45 GHz
+.subckt inductor a b l=1n
+.param q=10 f0=2.45e9
+L1 a mid {l}
+* series loss sized for Q = 10 at the RF carrier
+R1 mid b {2*3.141592653589793*f0*l/q}
+.ends inductor

@@ -1,0 +1,76 @@
+* Cascode npn13G2 LNA core, inductively degenerated (L_b and L_e are outside)
+.subckt lna B E OUT IBL MONC VCC GND
+
+* input device, 32 x Nx=10 = 320 emitters puts R_opt at the pin near 50 ohm at 3.5 mA
+xq1_1 mid B E GND npn13G2 Nx=10
+xq1_2 mid B E GND npn13G2 Nx=10
+xq1_3 mid B E GND npn13G2 Nx=10
+xq1_4 mid B E GND npn13G2 Nx=10
+xq1_5 mid B E GND npn13G2 Nx=10
+xq1_6 mid B E GND npn13G2 Nx=10
+xq1_7 mid B E GND npn13G2 Nx=10
+xq1_8 mid B E GND npn13G2 Nx=10
+xq1_9 mid B E GND npn13G2 Nx=10
+xq1_10 mid B E GND npn13G2 Nx=10
+xq1_11 mid B E GND npn13G2 Nx=10
+xq1_12 mid B E GND npn13G2 Nx=10
+xq1_13 mid B E GND npn13G2 Nx=10
+xq1_14 mid B E GND npn13G2 Nx=10
+xq1_15 mid B E GND npn13G2 Nx=10
+xq1_16 mid B E GND npn13G2 Nx=10
+xq1_17 mid B E GND npn13G2 Nx=10
+xq1_18 mid B E GND npn13G2 Nx=10
+xq1_19 mid B E GND npn13G2 Nx=10
+xq1_20 mid B E GND npn13G2 Nx=10
+xq1_21 mid B E GND npn13G2 Nx=10
+xq1_22 mid B E GND npn13G2 Nx=10
+xq1_23 mid B E GND npn13G2 Nx=10
+xq1_24 mid B E GND npn13G2 Nx=10
+xq1_25 mid B E GND npn13G2 Nx=10
+xq1_26 mid B E GND npn13G2 Nx=10
+xq1_27 mid B E GND npn13G2 Nx=10
+xq1_28 mid B E GND npn13G2 Nx=10
+xq1_29 mid B E GND npn13G2 Nx=10
+xq1_30 mid B E GND npn13G2 Nx=10
+xq1_31 mid B E GND npn13G2 Nx=10
+xq1_32 mid B E GND npn13G2 Nx=10
+
+* cascode, 40 emitters: small output capacitance, V_BE close to the bias diodes
+xq2_1 OUT vb2 mid GND npn13G2 Nx=10
+xq2_2 OUT vb2 mid GND npn13G2 Nx=10
+xq2_3 OUT vb2 mid GND npn13G2 Nx=10
+xq2_4 OUT vb2 mid GND npn13G2 Nx=10
+
+* load and supply filter
+* R_L 100 ohm in rppd, whose low TC keeps the LNA gain flat over temperature
+xrl vccl OUT GND rppd w=10u l=3.58u b=0
+* 20 ohm and 3 pF filter corner near 2.6 GHz
+xrf VCC vccl GND rppd w=20u l=1.27u b=0
+xcf vccl GND cap_cmim w=45u l=45u
+
+* cascode base on a midpoint tap
+* The string puts vb2 at VCC/2 + V_D, so the Q1/Q2 midpoint stays near VCC/2 in
+* every mode, also with only the TM=01 trickle in the pair (no leakage-defined V_CE).
+xra VCC vb2 GND rppd w=1u l=18.96u b=0
+xd1 vb2 vb2 tap1 GND npn13G2 Nx=1
+xd2 tap1 tap1 tap2 GND npn13G2 Nx=1
+xrb tap2 GND GND rppd w=1u l=18.96u b=0
+* 4 pF keeps the cascode base an RF ground (16 ohm at 2.45 GHz)
+xcb2 vb2 GND cap_cmim w=51u l=51u
+
+* bias mirror, 16 emitters for a 1:20 ratio to Q1
+* Its base is fed through 20 x R_BF, so both base drops are equal and the
+* ratio holds whatever beta does over the corners.
+xqm_1 IBL bm GND GND npn13G2 Nx=8
+xqm_2 IBL bm GND GND npn13G2 Nx=8
+xrm IBL bm GND rppd w=0.5u l=192u b=0
+* 5 kohm base feed: under 0.1 dB of NF as a shunt at the input
+xrbf IBL B GND rppd w=1u l=18.96u b=0
+* shorts the mirror's own noise at RF
+xcm IBL GND cap_cmim w=36u l=36u
+
+* 1/20 monitor, same emitter count as the mirror
+xqmon_1 MONC bmon GND GND npn13G2 Nx=8
+xqmon_2 MONC bmon GND GND npn13G2 Nx=8
+xrmon IBL bmon GND rppd w=0.5u l=192u b=0
+.ends lna
