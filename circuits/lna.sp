@@ -51,11 +51,11 @@ xcf vccl GND cap_cmim w=45u l=45u
 * cascode base on a midpoint tap
 * The string puts vb2 at VCC/2 + V_D, so the Q1/Q2 midpoint stays near VCC/2 in
 * every mode, also with only the TM=01 trickle in the pair (no leakage-defined V_CE).
-xra VCC vb2 GND rppd w=1u l=18.96u b=0
+xra VCC vb2 GND rppd w=1u l=9.35u b=0
 xd1 vb2 vb2 tap1 GND npn13G2 Nx=1
 xd2 tap1 tap1 tap2 GND npn13G2 Nx=1
-xrb tap2 GND GND rppd w=1u l=18.96u b=0
-* 4 pF keeps the cascode base an RF ground (16 ohm at 2.45 GHz)
+xrb tap2 GND GND rppd w=1u l=9.35u b=0
+* 2.5 kohm legs (0.2 mA) and 4 pF: an RF ground at 16 ohm that settles in 5 ns
 xcb2 vb2 GND cap_cmim w=51u l=51u
 
 * bias mirror, 16 emitters for a 1:20 ratio to Q1

@@ -19,8 +19,8 @@ xrer er GND GND rsil w=1u l=120.1u b=0
 * 5 kohm base feeds keep the TG path divider close to one
 xrba IBM MIXIN GND rppd w=1u l=18.96u b=0
 xrbb IBM inb GND rppd w=1u l=18.96u b=0
-* bypass of the undriven base, 5 pF
-xcbb inb GND cap_cmim w=57u l=57u
+* bypass of the undriven base, 2.5 pF (26 ohm at 2.45 GHz, 12 ns with its feed)
+xcbb inb GND cap_cmim w=40.8u l=40.8u
 
 * switching quad, Nx=4 for fast switching at 0.6 mA
 xq3 IFP LOP ca GND npn13G2 Nx=4

@@ -8,14 +8,14 @@ xtm TM0 TM1 test mon ATEST mixin monc tsth tstl VCC VDDD GND testmode
 * bias
 xbias IBIAS tsth ilna imix ilo iif VCC GND bias
 
-* LNA, 5.4 pF input DC block
-xcin RFIN rfb cap_cmim w=60u l=60u
+* LNA, 2.5 pF input DC block; with the 5 kohm base feed it sets a 12 ns start-up
+xcin RFIN rfb cap_cmim w=40.8u l=40.8u
 * L_b cancels the input reactance, L_e near R_S/omega_T
-xlb rfb lnab inductor l=3.5n
+xlb rfb lnab inductor l=4.4n
 xle lnae GND inductor l=0.9n
 xlna lnab lnae lnaout ilna monc VCC GND lna
-* 3 pF coupling, 22 ohm at 2.45 GHz against the mixer's high input impedance
-xcc lnaout mixin cap_cmim w=45u l=45u
+* 1.5 pF coupling, 43 ohm at 2.45 GHz against the mixer's high input impedance
+xcc lnaout mixin cap_cmim w=31.6u l=31.6u
 
 * LO limiter
 xlo LOP LON lodp lodn ilo tsth tstl VCC GND lo_limiter

@@ -1,0 +1,56 @@
+stability: two-port of the LNA with its mixer load, for the Edwards-Sinsky mu
+* Port 1 is RFIN, port 2 the LNA output with the mixer hanging on it. The blocks are
+* wired as in circuits/rxfront.sp so that a current can be injected into port 2.
+.param lo_dbm = -10
+.param i1 = 1
+.param i2 = 0
+
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+ibias 0 ibias 100u
+
+xdec 0 0 test mon vddd 0 tm_decode
+xtm 0 0 test mon atest mixin monc tsth tstl vcc vddd 0 testmode
+rat atest 0 1meg
+xbias ibias tsth ilna imix ilo iif vcc 0 bias
+xcin rfin rfb cap_cmim w=40.8u l=40.8u
+xlb rfb lnab inductor l=4.4n
+xle lnae 0 inductor l=0.9n
+xlna lnab lnae lnaout ilna monc vcc 0 lna
+xcc lnaout mixin cap_cmim w=31.6u l=31.6u
+xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
+rlop lop 0 50
+rlon lon 0 50
+xmix mixin lodp lodn ifip ifin tail imix monc vcc 0 mixer
+xlt tail 0 inductor l=5n
+xbuf ifip ifin ifp ifn iif vcc 0 if_buffer
+rload ifp ifn 2k
+cload ifp ifn 0.5p
+cw_lnaout lnaout 0 20f
+cw_mixin mixin 0 15f
+
+* AC current injection, one port at a time
+iport1 0 rfin dc 0 ac {i1}
+iport2 0 lnaout dc 0 ac {i2}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+ac dec 40 0.1g 20g
+let z11r = real(v(rfin))
+let z11i = imag(v(rfin))
+let z21r = real(v(lnaout))
+let z21i = imag(v(lnaout))
+wrdata port1.txt z11r z11i z21r z21i
+alterparam i1 = 0
+alterparam i2 = 1
+reset
+ac dec 40 0.1g 20g
+let z12r = real(v(rfin))
+let z12i = imag(v(rfin))
+let z22r = real(v(lnaout))
+let z22i = imag(v(lnaout))
+wrdata port2.txt z12r z12i z22r z22i
+.endc
+.end
