@@ -9,6 +9,7 @@ chain: the whole front end from a supply ramp, mode set through the logic, then 
 .param rf_ac = 0
 .param t_rf = 80n
 .param atest_amp = 0
+.param atest_ac = 0
 
 * supplies and the bench bias ramp up together in 2 ns
 vcc vcc 0 pwl(0 0 2n {vdd})

@@ -9,6 +9,7 @@ conv: conversion gain and compression of the whole front end from its operating 
 .param rf_on = 1
 .param t_rf = 0
 .param atest_amp = 0
+.param atest_ac = 0
 .param rf_ac = 0
 
 vcc vcc 0 {vdd}

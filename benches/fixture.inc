@@ -1,5 +1,6 @@
 * Common test fixture: 50 ohm sources, bench bias current and the IF load
-* Parameters from the deck: lo_dbm, lo_on (0 or 1), t_rf (source start) and atest_amp (test tone).
+* Parameters from the deck: lo_dbm, lo_on (0 or 1), t_rf (source start), atest_amp (test tone)
+* and atest_ac (AC magnitude of the test source).
 * The RF source is in rf_source.inc, apart from this file, so that a bench can replace it.
 
 .param alo = {lo_on*sqrt(8*100*1e-3*10**(lo_dbm/10))}
@@ -16,7 +17,7 @@ rlon lonsrc lon 50
 ibias 0 ibias 100u
 
 * ATEST through 50 ohm and an external 100 nF DC block
-vat atsrc 0 dc 0 sin(0 {atest_amp} 10meg)
+vat atsrc 0 dc 0 ac {atest_ac} sin(0 {atest_amp} 10meg)
 rat atsrc atblk 50
 cat atblk atest 100n
 

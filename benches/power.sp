@@ -9,6 +9,7 @@ power: idle supply power of VCC and VDDD in normal mode
 .param rf_ac = 0
 .param t_rf = 0
 .param atest_amp = 0
+.param atest_ac = 0
 
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}

@@ -5,6 +5,7 @@ s11: input match of the front end and the LNA's optimum source resistance
 .param lo_on = 1
 .param t_rf = 0
 .param atest_amp = 0
+.param atest_ac = 0
 .param rsrc = 50
 .param csrc = 1
 
@@ -19,6 +20,8 @@ vrf rfsrc 0 dc 0 ac 1
 rrf rfsrc rfr {rsrc}
 lsrc rfr rfl {lsrc}
 csrc rfl rfin {csrc}
+* DC path for the pin, which only sees capacitors here
+rdc rfin 0 1g noisy=0
 .param lsrc = 1f
 
 .control

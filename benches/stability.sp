@@ -32,6 +32,8 @@ cw_mixin mixin 0 15f
 * AC current injection, one port at a time
 iport1 0 rfin dc 0 ac {i1}
 iport2 0 lnaout dc 0 ac {i2}
+* DC path for the pin, which only sees the DC block here
+rdc rfin 0 1g
 
 .control
 set num_threads=1

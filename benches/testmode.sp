@@ -10,6 +10,7 @@ testmode: TM=01 static gain at 10 MHz, then the normal-mode mixer-and-buffer con
 .param rf_ac = 0
 .param t_rf = 0
 .param atest_amp = 0.02
+.param atest_ac = 0
 .param tm0_level = 1
 
 vcc vcc 0 {vdd}

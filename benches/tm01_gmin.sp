@@ -10,6 +10,7 @@ tm01_gmin: TM=01 device voltages at the default gmin and at a tenth of it
 .param rf_ac = 0
 .param t_rf = 0
 .param atest_amp = 0
+.param atest_ac = 0
 
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}

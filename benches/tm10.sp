@@ -9,6 +9,7 @@ tm10: bias monitor current at ATEST against the LNA and mixer currents
 .param rf_ac = 0
 .param t_rf = 0
 .param atest_amp = 0
+.param atest_ac = 0
 .param tm1_level = 1
 
 vcc vcc 0 {vdd}

@@ -9,6 +9,7 @@ tm11: the reserved code must run exactly as normal mode
 .param rf_ac = 0
 .param t_rf = 0
 .param atest_amp = 0
+.param atest_ac = 0
 .param tm_level = 1
 
 vcc vcc 0 {vdd}

@@ -61,8 +61,10 @@ xcb2 vb2 GND cap_cmim w=51u l=51u
 * bias mirror, 16 emitters for a 1:20 ratio to Q1
 * Its base is fed through 20 x R_BF, so both base drops are equal and the
 * ratio holds whatever beta does over the corners.
-xqm_1 IBL bm GND GND npn13G2 Nx=8
-xqm_2 IBL bm GND GND npn13G2 Nx=8
+xqm_1 IBL bm em GND npn13G2 Nx=8
+xqm_2 IBL bm em GND npn13G2 Nx=8
+* 20 x the 1.4 ohm loss of L_e, which Q1's emitter sees
+xrem em GND GND rsil w=2u l=6.63u b=0
 xrm IBL bm GND rppd w=0.5u l=192u b=0
 * 5 kohm base feed: under 0.1 dB of NF as a shunt at the input
 xrbf IBL B GND rppd w=1u l=18.96u b=0
@@ -70,7 +72,8 @@ xrbf IBL B GND rppd w=1u l=18.96u b=0
 xcm IBL GND cap_cmim w=36u l=36u
 
 * 1/20 monitor, same emitter count as the mirror
-xqmon_1 MONC bmon GND GND npn13G2 Nx=8
-xqmon_2 MONC bmon GND GND npn13G2 Nx=8
+xqmon_1 MONC bmon emon GND npn13G2 Nx=8
+xqmon_2 MONC bmon emon GND npn13G2 Nx=8
+xremon emon GND GND rsil w=2u l=6.63u b=0
 xrmon IBL bmon GND rppd w=0.5u l=192u b=0
 .ends lna
