@@ -19,7 +19,9 @@ gain_large = gain.conversion_gain_db(large["time"], large["vif"], F_IF, gain.rf_
 
 hbts = vce.load_hbt_table(ROOT / "benches" / "probes" / "hbt_rxfront.csv")
 nodes = waveform.read_named_table(run / "nodes_large.txt")
-device, vce_max = vce.worst(vce.vce_peaks(hbts, nodes))
+peaks = vce.vce_peaks(hbts, nodes)
+device, vce_max = vce.worst(peaks)
+vce.write_peaks(run / "vce_peaks.csv", peaks)
 
 print(f"gain_db = {gain_small:.4f}")
 print(f"gain_large_db = {gain_large:.4f}")

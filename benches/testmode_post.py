@@ -31,7 +31,9 @@ constants = testmode.load_constants(ROOT / "benches" / "testmode_constants.toml"
 predicted_db = testmode.predict_gain_db(static_gain_db, constants)
 
 hbts = vce.load_hbt_table(ROOT / "benches" / "probes" / "hbt_rxfront.csv")
-device, vce_max = vce.worst(vce.vce_peaks(hbts, waveform.read_named_table(run / "nodes_tm01.txt")))
+peaks = vce.vce_peaks(hbts, waveform.read_named_table(run / "nodes_tm01.txt"))
+device, vce_max = vce.worst(peaks)
+vce.write_peaks(run / "vce_peaks.csv", peaks)
 
 print(f"static_gain_db = {static_gain_db:.4f}")
 print(f"tg_path_db = {tg_path_db:.4f}")

@@ -44,6 +44,12 @@ measured = db(abs(waveform.tone(table["time"], table["vif"], 250e6, *WINDOW))
               / abs(waveform.tone(table["time"], table["vmix"], 2.45e9, *WINDOW)))
 parasitic = measured - (static_mixer + db(2 / np.pi) + lo_transition + if_response + input_response)
 
+figures = {
+    "lo_transition_db": lo_transition, "parasitic_db": parasitic, "if_response_db": if_response,
+    "input_response_db": input_response, "tg_loss_db": tg_loss,
+}
+(run / "factors.csv").write_text("factor,value_db\n" + "".join(f"{k},{v:.4f}\n" for k, v in figures.items()))
+
 print(f"tg_loss_db = {tg_loss:.4f}")
 print(f"if_response_db = {if_response:.4f}")
 print(f"input_response_db = {input_response:.4f}")

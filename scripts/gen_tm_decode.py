@@ -29,7 +29,7 @@ def fail(message):
 
 
 def stdcell_dir():
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
     if not path.is_dir():
         fail(f"standard cell directory not found: {path} (check PDK_ROOT)")

@@ -56,3 +56,8 @@ def test_named_table(cases):
         waveform.read_named_table(cases / "named_table_no_header.txt")
     with pytest.raises(ValueError, match="differs"):
         waveform.read_named_table(cases / "named_table_scale_differs.txt")
+
+
+def test_write_peaks_round_trip(tmp_path):
+    vce.write_peaks(tmp_path / "peaks.csv", {"xdut.xq1": 1.23456, "xdut.xq2": 0.5})
+    assert (tmp_path / "peaks.csv").read_text() == "device,vce_max_v\nxdut.xq1,1.2346\nxdut.xq2,0.5000\n"

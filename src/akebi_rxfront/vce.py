@@ -48,3 +48,10 @@ def worst(peaks):
         raise ValueError("no V_CE peaks")
     device = max(peaks, key=peaks.get)
     return device, peaks[device]
+
+
+def write_peaks(path, peaks):
+    with open(path, "w") as table:
+        table.write("device,vce_max_v\n")
+        for device, value in peaks.items():
+            table.write(f"{device},{value:.4f}\n")

@@ -1,0 +1,42 @@
+# akebi-rxfront
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists check-generated pytest signoff test typical pending constants
+
+all: netlists
+
+netlists:
+	$(PYTHON) scripts/gen_tm_decode.py
+	$(PYTHON) scripts/gen_probes.py
+
+# generated files must match their generators
+check-generated: netlists
+	git diff --exit-code -- circuits/tm_decode.sp benches/probes
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	$(PYTHON) scripts/bench_times.py
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: check-generated pytest signoff pending
+
+# the whole chain at typical: gain, NF and S11
+typical:
+	signoff sim signoff/rxfront.toml conv --corner tt
+	signoff sim signoff/rxfront.toml noise --corner tt
+	signoff sim signoff/rxfront.toml s11 --corner tt
+
+# re-freeze the test-mode constants from the typical corner
+constants:
+	$(PYTHON) scripts/freeze_testmode_constants.py

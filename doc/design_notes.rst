@@ -1,0 +1,106 @@
+Design notes
+============
+
+Each design failure met on the way to the first cut, with its cause and fix.
+Figures are from ``signoff sim signoff/rxfront.toml BENCH --corner tt`` unless a
+corner is named.
+
+LNA current 40% low
+-------------------
+The first cut ran Q1 at 2.0 mA instead of 3.5 mA (DC operating point of the
+chain). The 5 kohm base feed drops 12 mV with beta near 800, and that is 40% of
+the collector current at 26 mV per e-fold. We now feed the mirror diode's base
+through 20 times that resistor, so both base drops are equal whatever beta does.
+The mixer replica got the same fix with a 10:1 resistor.
+
+Mixer current 15% low
+---------------------
+The replica had 10 x R_E in its emitter but the transconductor pair also shares
+the 7.7 ohm loss of L_T. The replica resistor is now 850 ohm, 10 x R_E plus
+20 x that loss. For the same reason the LNA mirror and monitor devices got 28 ohm
+of emitter resistance for the 1.4 ohm loss of L_e, which brought the TM=10
+monitor at ff_cold from 11.2% to 3.6% off (bench tm10).
+
+Bias PMOS out of headroom
+-------------------------
+The first hv PMOS diode (8 um by 2 um) needed 1.9 V of V_SG at 100 uA, which
+put the npn feeding it in saturation and the outputs 16% low. The PMOS unit is
+now a 5 um by 1 um finger at 12.5 uA (1.04 V of V_SG at tt).
+
+R_opt at the pin near 100 ohm with 160 emitters
+-----------------------------------------------
+With 160 emitters at 3.5 mA the noise fit of the s11 bench gave an optimum
+source resistance of 97 ohm at RFIN, and the lecture formula
+R_opt = (1/g_m) sqrt((1 + 2 g_m r_b)/(1/beta_0 + (f/f_T)^2)) gives about 100 ohm
+from the device's own g_m, r_b and f_T. The npn13G2 junction capacitance sets
+f_T, not the transit time, so halving the current density does not halve f_T
+as the plan assumed. We went to 320 emitters (R_opt 51 to 61 ohm over the
+corners), which halves f_T (34 to 18.7 GHz at tt) and costs about 4 dB of LNA
+gain. R_L went from 60 to 100 ohm to win it back (conv gain 18.7 dB at tt).
+
+Chain did not settle after the supply ramp
+------------------------------------------
+The chain bench read -19.5 dB at 50 ns. The 5.4 pF input DC block charges
+through the 5 kohm base feed (27 ns), so Q1 was still nearly off. The DC block is
+now 2.5 pF (L_b retuned from 3.5 to 4.4 nH), the mixer coupling capacitor 1.5 pF,
+the undriven transconductor base bypass 2.5 pF and the cascode string 2.5 kohm a
+leg, and RF starts 80 ns after the ramp. The chain now reads 18.4 dB, 0.3 dB under
+the conv bench, so some settling is still left at 100 ns.
+
+Transient failures under mismatch
+---------------------------------
+Six of eight mismatch samples of the testmode bench stopped with "timestep too
+small" on the supply branches, with gear integration and reltol=1e-4. Relaxing
+the absolute current tolerance to abstol=1e-10 (a tenth of a nanoamp, against
+milliamp branches) cleared every sample and corner. It is set once in
+``[spice] options``.
+
+Small-signal benches with a floating pin
+----------------------------------------
+The s11 and stability decks drive RFIN through capacitors or a current source
+only, so the DC block's inner node had no DC path and the operating point failed
+at three corners. A 1 Gohm resistor (noiseless in the s11 deck) now ties the pin
+down in those decks.
+
+Mode pin pull-down too strong
+-----------------------------
+At L = 10 um the TM pin pull-downs sank 2.3 uA at tt and 4.1 uA at ff_cold. At
+L = 50 um the worst case is 0.83 uA (ff_cold), and a floating pin still reads
+under 7 mV.
+
+Monitor switch drop
+-------------------
+The first monitor switches (48 um) dropped 42 mV at 0.35 mA. At 80 um the drop is
+26 mV at tt and 37 mV at ss_hot.
+
+Yosys netlist check
+-------------------
+``check -assert`` reported undriven outputs because the kit cells were unknown to
+Yosys when the buffers went in. The generator now reads the Liberty first
+(``read_liberty -lib``) and runs ``opt_clean`` before ``insbuf``.
+
+Limiter tails from an npn mirror
+--------------------------------
+An npn13G2 mirror with 0.34 V of degeneration drew its base current out of IREF,
+so the tails came out 3 to 7% low and the limiter's output common mode up to
+44 mV high. The tails are now sg13_hv NMOS sinks (about 1.5% ratio error).
+
+Limiter common mode at the process corners
+------------------------------------------
+The fixed 0.3 V part of the limiter's shift is rppd, whose sheet resistance moves
+by 10% with process, so the output common mode is 16 to 22 mV off its target at
+the ss and ff corners (tracking over temperature is right). It is not fixed yet.
+It costs nothing visible in the V_CE and compression rows.
+
+Limiter hold against a running LO
+---------------------------------
+With HOLD asserted and a 0 dBm LO still applied, the limiter output kept toggling
+because the 0.3 V hold offset is below the 0.45 V LO peak. It holds against
+-10 dBm. The tester leaves the LO pins quiet in TM=01, so this is accepted and
+written in the tester procedure.
+
+Static-LO noise states without an operating point
+-------------------------------------------------
+Several static LO states of the noise bench found no operating point from
+scratch, because HBT thermal nodes went NaN. The bench solves the balanced state
+once and gives every state its node voltages as a ``.nodeset``.

@@ -1,0 +1,20 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_probe_lists_are_up_to_date(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "gen_probes.py"), "--out", str(tmp_path)],
+                   check=True, capture_output=True)
+    for name in ("hbt_rxfront.inc", "hbt_rxfront.csv"):
+        assert (tmp_path / name).read_text() == (ROOT / "benches" / "probes" / name).read_text(), name
+
+
+def test_probe_list_holds_every_hbt():
+    lines = (ROOT / "benches" / "probes" / "hbt_rxfront.csv").read_text().splitlines()
+    devices = [line.split(",")[0] for line in lines[2:]]
+    assert sum(device.startswith("xdut.xlna.xq1_") for device in devices) == 32
+    assert {"xdut.xmix.xqa", "xdut.xmix.xqb", "xdut.xbuf.xqfp", "xdut.xlo.xq2a"} <= set(devices)
+    assert len(devices) == len(set(devices))
