@@ -3,9 +3,14 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check-generated pytest signoff test typical pending constants
+DEPS := numpy scipy scikit-rf pytest
+
+.PHONY: all deps netlists check-generated pytest signoff test typical pending constants
 
 all: netlists
+
+deps:
+	$(PYTHON) -m pip install -q --no-cache-dir $(DEPS)
 
 netlists:
 	$(PYTHON) scripts/gen_tm_decode.py
@@ -15,7 +20,7 @@ netlists:
 check-generated: netlists
 	git diff --exit-code -- circuits/tm_decode.sp benches/probes
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -29,10 +34,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: check-generated pytest signoff pending
+test: deps check-generated pytest signoff pending
 
 # the whole chain at typical: gain, NF and S11
-typical:
+typical: deps
 	signoff sim signoff/rxfront.toml conv --corner tt
 	signoff sim signoff/rxfront.toml noise --corner tt
 	signoff sim signoff/rxfront.toml s11 --corner tt
