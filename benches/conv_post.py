@@ -17,11 +17,8 @@ large = waveform.read_named_table(run / "if_large.txt")
 gain_small = gain.conversion_gain_db(small["time"], small["vif"], F_IF, gain.rf_source_peak_v(-46), *WINDOW)
 gain_large = gain.conversion_gain_db(large["time"], large["vif"], F_IF, gain.rf_source_peak_v(-26), *WINDOW)
 
-hbts = vce.load_hbt_table(ROOT / "benches" / "probes" / "hbt_rxfront.csv")
-nodes = waveform.read_named_table(run / "nodes_large.txt")
-peaks = vce.vce_peaks(hbts, nodes)
-device, vce_max = vce.worst(peaks)
-vce.write_peaks(run / "vce_peaks.csv", peaks)
+device, vce_max = vce.record_run(ROOT / "benches" / "probes" / "hbt_rxfront.csv",
+                                 run / "nodes_large.txt", run / "vce_peaks.csv")
 
 print(f"gain_db = {gain_small:.4f}")
 print(f"gain_large_db = {gain_large:.4f}")

@@ -30,10 +30,8 @@ measured_db = 20 * np.log10(abs(if_tone) / abs(rf_tone))
 constants = testmode.load_constants(ROOT / "benches" / "testmode_constants.toml")
 predicted_db = testmode.predict_gain_db(static_gain_db, constants)
 
-hbts = vce.load_hbt_table(ROOT / "benches" / "probes" / "hbt_rxfront.csv")
-peaks = vce.vce_peaks(hbts, waveform.read_named_table(run / "nodes_tm01.txt"))
-device, vce_max = vce.worst(peaks)
-vce.write_peaks(run / "vce_peaks.csv", peaks)
+device, vce_max = vce.record_run(ROOT / "benches" / "probes" / "hbt_rxfront.csv",
+                                 run / "nodes_tm01.txt", run / "vce_peaks.csv")
 
 print(f"static_gain_db = {static_gain_db:.4f}")
 print(f"tg_path_db = {tg_path_db:.4f}")

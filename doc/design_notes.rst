@@ -30,13 +30,15 @@ now a 5 um by 1 um finger at 12.5 uA (1.04 V of V_SG at tt).
 R_opt at the pin near 100 ohm with 160 emitters
 -----------------------------------------------
 With 160 emitters at 3.5 mA the noise fit of the s11 bench gave an optimum
-source resistance of 97 ohm at RFIN, and the lecture formula
-R_opt = (1/g_m) sqrt((1 + 2 g_m r_b)/(1/beta_0 + (f/f_T)^2)) gives about 100 ohm
-from the device's own g_m, r_b and f_T. The npn13G2 junction capacitance sets
-f_T, not the transit time, so halving the current density does not halve f_T
-as the plan assumed. We went to 320 emitters (R_opt 51 to 61 ohm over the
-corners), which halves f_T (34 to 18.7 GHz at tt) and costs about 4 dB of LNA
-gain. R_L went from 60 to 100 ohm to win it back (conv gain 18.7 dB at tt).
+source resistance of 97 ohm at RFIN. The formula
+R_opt = (1/g_m) sqrt((1 + 2 g_m r_b)/(1/beta_0 + (f/f_T)^2)) of *RFIC Design and
+Testing for Wireless Communications*, Lecture 7 (section "Minimum Noise Figure of
+Common Emitter LNA") gives about 100 ohm from the device's own g_m, r_b and f_T
+(128 mS, 0.5 ohm, 34 GHz), so the plan's estimate of 160 emitters did not hold
+with the kit's model. We went to 320 emitters, which gives 61 ohm at tt and 51 to
+73 ohm over the corners. That halves f_T (18.7 GHz at tt) and costs about 4 dB of
+LNA gain, so R_L went from 60 to 100 ohm to win it back. The conv bench then read
+18.7 dB at tt, and 19.1 dB after the mirror fixes above.
 
 Chain did not settle after the supply ramp
 ------------------------------------------

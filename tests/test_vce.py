@@ -61,3 +61,12 @@ def test_named_table(cases):
 def test_write_peaks_round_trip(tmp_path):
     vce.write_peaks(tmp_path / "peaks.csv", {"xdut.xq1": 1.23456, "xdut.xq2": 0.5})
     assert (tmp_path / "peaks.csv").read_text() == "device,vce_max_v\nxdut.xq1,1.2346\nxdut.xq2,0.5000\n"
+
+
+def test_record_run(cases, tmp_path):
+    table = tmp_path / "nodes.txt"
+    table.write_text(" time xdut.c1 xdut.c2 xdut.e2\n 0 1.0 2.0 0.5\n 1e-12 1.2 1.9 0.5\n")
+    device, value = vce.record_run(cases / "hbt_table.csv", table, tmp_path / "peaks.csv")
+    assert device == "xdut.xq2"
+    assert value == pytest.approx(1.5)
+    assert (tmp_path / "peaks.csv").read_text().splitlines()[1:] == ["xdut.xq1,1.2000", "xdut.xq2,1.5000"]

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .waveform import read_named_table
+
 
 def load_hbt_table(path):
     path = Path(path)
@@ -55,3 +57,10 @@ def write_peaks(path, peaks):
         table.write("device,vce_max_v\n")
         for device, value in peaks.items():
             table.write(f"{device},{value:.4f}\n")
+
+
+def record_run(hbt_table, nodes_file, peaks_file):
+    """V_CE peaks of one run: writes every device's peak and returns the worst."""
+    peaks = vce_peaks(load_hbt_table(hbt_table), read_named_table(nodes_file))
+    write_peaks(peaks_file, peaks)
+    return worst(peaks)
