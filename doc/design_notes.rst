@@ -3,7 +3,9 @@ Design notes
 
 Each design failure met on the way to the first cut, with its cause and fix.
 Figures are from ``signoff sim signoff/rxfront.toml BENCH --corner tt`` unless a
-corner is named.
+corner is named. The notes on the mode pins, the monitor switches and the limiter
+quote standalone block decks that were run while designing those blocks and are
+not kept in the repository.
 
 LNA current 40% low
 -------------------
