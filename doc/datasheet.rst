@@ -12,8 +12,9 @@ emitter node returned through L_T (5 nH, resonated at 2.45 GHz). A two-stage CML
 limiter drives the quad, and its output common mode tracks R_D I_0 so that the
 transconductor's V_CE stays under 1.5 V at every corner.
 
-Every figure here is from the schematic with estimated wire loads. The figures of
-every corner are in *Results over the corners*.
+Every figure here is from ``signoff run signoff/rxfront.toml`` at commit d703b42,
+on the schematic with estimated wire loads. The figures of every corner are in
+*Results over the corners*.
 
 Operating modes
 ---------------

@@ -6,7 +6,9 @@ only. Each finding below has its failing case, severity, the fix now in the
 circuit and the test or run that covers it. The second part holds two cases from
 a later reading of the plan. Where a covering run is not done yet, the table says
 so. "Results" names the generated document *Results over the corners*, which
-holds the figures of the last whole ``signoff run signoff/rxfront.toml``.
+holds the figures of ``signoff run signoff/rxfront.toml`` at commit d703b42. The
+figures in the table come from that run too, except the conv timing, which is from
+``signoff sim signoff/rxfront.toml conv --corner tt``.
 
 Findings of the first review
 ----------------------------
