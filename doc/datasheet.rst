@@ -44,7 +44,7 @@ mixer input to the IF load) is then predicted as
    G_c = G_s + 20 log10(2/pi) + k_lo + k_par + k_if + k_in - k_tg   (all in dB)
 
 with the constants below, the same at every corner. Read also the DC difference
-between IFP and IFN and reject a part above 150 mV. A good part stays under 35 mV
+between IFP and IFN and reject a part above 150 mV. A good part stays under 27 mV
 (eight mismatch samples at tt), while a part with one transconductor side open
 reads about R_D I_0 (0.45 V) and would otherwise pass the gain screen, because L_T
 shorts the shared emitter node at 10 MHz.
