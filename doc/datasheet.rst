@@ -45,9 +45,9 @@ mixer input to the IF load) is then predicted as
 
 with the constants below, the same at every corner. Read also the DC difference
 between IFP and IFN and reject a part above 150 mV. A good part stays under 27 mV
-(eight mismatch samples at tt), while a part with one transconductor side open
-reads about R_D I_0 (0.45 V) and would otherwise pass the gain screen, because L_T
-shorts the shared emitter node at 10 MHz.
+(eight mismatch samples at tt), while a part with the bypassed transconductor side open reads 306 to 582 mV over
+the corners (the planted fault of the signoff run) and would otherwise pass the
+gain screen, because L_T shorts the shared emitter node at 10 MHz.
 
 ==============================================================  =======  =========
 Constant                                                        Name     Value
