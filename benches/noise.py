@@ -39,6 +39,7 @@ def header():
     return (
         f".include {os.environ['SIGNOFF_HEADER']}\n"
         f".include {os.environ['SIGNOFF_NETLIST']}\n"
+        f".include {ROOT / 'circuits' / 'rxfront.sp'}\n"
     )
 
 
@@ -60,11 +61,7 @@ LNA = """\
 vrf rfsrc 0 dc 0 ac 1
 rrf rfsrc rfin 50
 iinj 0 lnaout dc 0 ac 0
-xcin rfin rfb cap_cmim w=60u l=60u
-xlb rfb lnab inductor l=3.5n
-xle lnae 0 inductor l=0.9n
-xlna lnab lnae lnaout ilna monc vcc 0 lna
-cw_lnaout lnaout 0 20f
+xin rfin lnaout ilna monc vcc 0 rf_input
 """
 
 ATEST_BLOCKED = """\
@@ -81,9 +78,6 @@ ATEST_TERMINATED = """\
 rat atest 0 50
 """
 
-COUPLING = """\
-xcc lnaout mixin cap_cmim w=45u l=45u
-"""
 
 QUIET_LIMITER = """\
 * limiter with its LO pins quiet behind 50 ohm
@@ -92,21 +86,12 @@ rlon lon 0 50
 xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
 """
 
-MIXER = """\
-* mixer, L_T, IF buffer and the next-stage load
-xmix mixin lodp lodn ifip ifin tail imix monc vcc 0 mixer
-xlt tail 0 inductor l=5n
-xbuf ifip ifin ifp ifn iif vcc 0 if_buffer
+def mixer(source):
+    """Coupling capacitor, mixer, L_T and IF buffer of rxfront, fed from `source`, with the IF load."""
+    return f"""\
+xif {source} mixin lodp lodn ifp ifn imix iif monc vcc 0 if_chain
 rload ifp ifn 2k
 cload ifp ifn 0.5p
-
-* wire load estimates from rxfront
-cw_mixin mixin 0 15f
-cw_lodp lodp 0 15f
-cw_lodn lodn 0 15f
-cw_ifip ifip 0 10f
-cw_ifin ifin 0 10f
-cw_tail tail 0 10f
 """
 
 
@@ -116,9 +101,8 @@ def lna_noise_deck():
 {SUPPLIES}
 {ATEST_BLOCKED}
 {LNA}
-{COUPLING}
 {QUIET_LIMITER}
-{MIXER}
+{mixer("lnaout")}
 .control
 set num_threads=1
 set sqrnoise
@@ -137,7 +121,8 @@ def lna_port_deck():
 {ATEST_BLOCKED}
 {LNA}
 {QUIET_LIMITER}
-{MIXER}
+* mixer kept for its bias, its input grounded instead of on the LNA
+{mixer("0")}
 .control
 set num_threads=1
 ac lin 1 {F_RF} {F_RF}
@@ -160,10 +145,9 @@ print zout_re zout_im > lna_zout.txt
 def mixer_drive(r_out, emf, noisy):
     flag = "" if noisy else " noisy=0"
     return f"""\
-* mixer input from an EMF behind the LNA output resistance and the coupling capacitor
+* mixer input from an EMF behind the LNA output resistance
 vmix mixsrc 0 dc 0 ac 1 sin(0 {emf} {F_RF})
 rout mixsrc mixdrv {r_out}{flag}
-xdcb mixdrv mixin cap_cmim w=45u l=45u
 """
 
 
@@ -181,7 +165,7 @@ rlop lopsrc lop 50
 rlon lonsrc lon 50
 xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
 
-{MIXER}
+{mixer("mixdrv")}
 .save v(ifp) v(ifn) v(lodp) v(lodn)
 .options method=gear reltol=1e-4
 
@@ -209,7 +193,7 @@ def static_lo_deck(r_out, common_mode, control, nodeset=""):
 vlodp lodp 0 {common_mode}
 vlodn lodn 0 {common_mode}
 
-{MIXER}
+{mixer("mixdrv")}
 {nodeset}
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 stability: two-port of the LNA with its mixer load, for the Edwards-Sinsky mu
-* Port 1 is RFIN, port 2 the LNA output with the mixer hanging on it. The blocks are
-* wired as in circuits/rxfront.sp so that a current can be injected into port 2.
+* Port 1 is RFIN, port 2 the LNA output with the mixer hanging on it. The deck wires the
+* signal path of circuits/rxfront.sp itself so that a current can be injected into port 2.
+.include circuits/rxfront.sp
 .param lo_dbm = -10
 .param i1 = 1
 .param i2 = 0
@@ -13,21 +14,13 @@ xdec 0 0 test mon vddd 0 tm_decode
 xtm 0 0 test mon atest mixin monc tsth tstl vcc vddd 0 testmode
 rat atest 0 1meg
 xbias ibias tsth ilna imix ilo iif vcc 0 bias
-xcin rfin rfb cap_cmim w=40.8u l=40.8u
-xlb rfb lnab inductor l=4.4n
-xle lnae 0 inductor l=0.9n
-xlna lnab lnae lnaout ilna monc vcc 0 lna
-xcc lnaout mixin cap_cmim w=31.6u l=31.6u
-xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
+xin rfin lnaout ilna monc vcc 0 rf_input
 rlop lop 0 50
 rlon lon 0 50
-xmix mixin lodp lodn ifip ifin tail imix monc vcc 0 mixer
-xlt tail 0 inductor l=5n
-xbuf ifip ifin ifp ifn iif vcc 0 if_buffer
+xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
+xif lnaout mixin lodp lodn ifp ifn imix iif monc vcc 0 if_chain
 rload ifp ifn 2k
 cload ifp ifn 0.5p
-cw_lnaout lnaout 0 20f
-cw_mixin mixin 0 15f
 
 * AC current injection, one port at a time
 iport1 0 rfin dc 0 ac {i1}

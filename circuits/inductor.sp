@@ -2,6 +2,5 @@
 .subckt inductor a b l=1n
 .param q=10 f0=2.45e9
 L1 a mid {l}
-* series loss sized for Q = 10 at the RF carrier
-R1 mid b {2*3.141592653589793*f0*l/q}
+R1 mid b {2*3.141592653589793*f0*l/q}    $ omega L / Q at the RF carrier
 .ends inductor

@@ -1,8 +1,8 @@
 * Cascode npn13G2 LNA core, inductively degenerated (L_b and L_e are outside)
 .subckt lna B E OUT IBL MONC VCC GND
 
-* input device, 32 x Nx=10 = 320 emitters puts R_opt at the pin near 50 ohm at 3.5 mA
-xq1_1 mid B E GND npn13G2 Nx=10
+* input device
+xq1_1 mid B E GND npn13G2 Nx=10    $ 320 emitters put R_opt at RFIN near 50 ohm at 3.6 mA
 xq1_2 mid B E GND npn13G2 Nx=10
 xq1_3 mid B E GND npn13G2 Nx=10
 xq1_4 mid B E GND npn13G2 Nx=10
@@ -35,45 +35,39 @@ xq1_30 mid B E GND npn13G2 Nx=10
 xq1_31 mid B E GND npn13G2 Nx=10
 xq1_32 mid B E GND npn13G2 Nx=10
 
-* cascode, 40 emitters: small output capacitance, V_BE close to the bias diodes
-xq2_1 OUT vb2 mid GND npn13G2 Nx=10
+* cascode
+xq2_1 OUT vb2 mid GND npn13G2 Nx=10    $ 40 emitters: small output capacitance, density close to the tap diodes
 xq2_2 OUT vb2 mid GND npn13G2 Nx=10
 xq2_3 OUT vb2 mid GND npn13G2 Nx=10
 xq2_4 OUT vb2 mid GND npn13G2 Nx=10
 
 * load and supply filter
-* R_L 100 ohm in rppd, whose low TC keeps the LNA gain flat over temperature
-xrl vccl OUT GND rppd w=10u l=3.58u b=0
-* 20 ohm and 3 pF filter corner near 2.6 GHz
-xrf VCC vccl GND rppd w=20u l=1.27u b=0
-xcf vccl GND cap_cmim w=45u l=45u
+xrl vccl OUT GND rppd w=10u l=3.58u b=0    $ R_L 100 ohm, rppd's low TC keeps the gain flat over temperature
+xrf VCC vccl GND rppd w=20u l=1.27u b=0    $ 20 ohm, with 3 pF a corner near 2.6 GHz
+xcf vccl GND cap_cmim w=45u l=45u          $ 3 pF
 
 * cascode base on a midpoint tap
 * The string puts vb2 at VCC/2 + V_D, so the Q1/Q2 midpoint stays near VCC/2 in
 * every mode, also with only the TM=01 trickle in the pair (no leakage-defined V_CE).
-xra VCC vb2 GND rppd w=1u l=9.35u b=0
-xd1 vb2 vb2 tap1 GND npn13G2 Nx=1
-xd2 tap1 tap1 tap2 GND npn13G2 Nx=1
-xrb tap2 GND GND rppd w=1u l=9.35u b=0
-* 2.5 kohm legs (0.2 mA) and 4 pF: an RF ground at 16 ohm that settles in 5 ns
-xcb2 vb2 GND cap_cmim w=51u l=51u
+xra VCC vb2 GND rppd w=1u l=9.35u b=0      $ 2.5 kohm, 0.2 mA in the string
+xd1 vb2 vb2 tap1 GND npn13G2 Nx=1          $ one emitter at 0.2 mA tracks Q2's V_BE
+xd2 tap1 tap1 tap2 GND npn13G2 Nx=1        $ second V_D, so the tap sits V_D above VCC/2
+xrb tap2 GND GND rppd w=1u l=9.35u b=0     $ equal to xra
+xcb2 vb2 GND cap_cmim w=51u l=51u          $ 4 pF, an RF ground at 16 ohm that settles in 5 ns
 
-* bias mirror, 16 emitters for a 1:20 ratio to Q1
-* Its base is fed through 20 x R_BF, so both base drops are equal and the
+* bias mirror
+* The mirror base is fed through 20 x R_BF, so both base drops are equal and the
 * ratio holds whatever beta does over the corners.
-xqm_1 IBL bm em GND npn13G2 Nx=8
+xqm_1 IBL bm em GND npn13G2 Nx=8           $ 16 emitters in all, 1:20 to Q1
 xqm_2 IBL bm em GND npn13G2 Nx=8
-* 20 x the 1.4 ohm loss of L_e, which Q1's emitter sees
-xrem em GND GND rsil w=2u l=6.63u b=0
-xrm IBL bm GND rppd w=0.5u l=192u b=0
-* 5 kohm base feed: under 0.1 dB of NF as a shunt at the input
-xrbf IBL B GND rppd w=1u l=18.96u b=0
-* shorts the mirror's own noise at RF
-xcm IBL GND cap_cmim w=36u l=36u
+xrem em GND GND rsil w=2u l=6.63u b=0      $ 28 ohm, 20 x the 1.4 ohm loss of L_e under Q1
+xrm IBL bm GND rppd w=0.5u l=192u b=0      $ 100 kohm, 20 x R_BF
+xrbf IBL B GND rppd w=1u l=18.96u b=0      $ R_BF 5 kohm, under 0.1 dB of NF as a shunt at the input
+xcm IBL GND cap_cmim w=36u l=36u           $ 2 pF, shorts the mirror's own noise at RF
 
-* 1/20 monitor, same emitter count as the mirror
-xqmon_1 MONC bmon emon GND npn13G2 Nx=8
+* 1/20 monitor
+xqmon_1 MONC bmon emon GND npn13G2 Nx=8    $ same 16 emitters as the mirror
 xqmon_2 MONC bmon emon GND npn13G2 Nx=8
-xremon emon GND GND rsil w=2u l=6.63u b=0
-xrmon IBL bmon GND rppd w=0.5u l=192u b=0
+xremon emon GND GND rsil w=2u l=6.63u b=0  $ as xrem
+xrmon IBL bmon GND rppd w=0.5u l=192u b=0  $ as xrm
 .ends lna

@@ -108,3 +108,20 @@ Static-LO noise states without an operating point
 Several static LO states of the noise bench found no operating point from
 scratch, because HBT thermal nodes went NaN. The bench solves the balanced state
 once and gives every state its node voltages as a ``.nodeset``.
+
+Noise bench on a stale copy of the wiring
+-----------------------------------------
+The noise bench and the stability deck had their own copy of the top-level
+wiring, and the noise bench kept the old 5.4 pF DC block, 3.5 nH L_b and 3 pF
+coupling capacitor after the chain fix above. The DSB NF it printed (2.71 dB at
+tt) was therefore not the product's. The top level now has two sub-levels,
+rf_input (DC block, L_b, L_e, LNA) and if_chain (coupling capacitor, mixer, L_T,
+IF buffer and their wire load estimates), which both benches instantiate, so the
+values exist once. The NF at tt is 3.01 dB with the product's netlist.
+
+ATEST DC block in the noise transient
+-------------------------------------
+With the external 100 nF ATEST block in the mixer transient of the noise bench,
+the ss_cold run stopped with "timestep too small" on the ATEST source. That deck
+returns ATEST to ground through 50 ohm alone, which is a short at RF as the block
+is.

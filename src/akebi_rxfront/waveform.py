@@ -142,12 +142,8 @@ def read_named_table(path):
     if len(lines) < 3:
         raise ValueError(f"{path}: no data")
     names = lines[0].split()
-    try:
-        float(names[0])
+    if _is_number(names[0]):
         raise ValueError(f"{path}: no header line of vector names")
-    except ValueError as error:
-        if "header" in str(error):
-            raise
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -173,3 +169,11 @@ def read_named_table(path):
         table[name] = data[:, column]
     check_time(table["time"], str(path))
     return table
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
