@@ -18,3 +18,14 @@ def test_probe_list_holds_every_hbt():
     assert sum(device.startswith("xdut.xin.xlna.xq1_") for device in devices) == 32
     assert {"xdut.xif.xmix.xqa", "xdut.xif.xmix.xqb", "xdut.xif.xbuf.xqfp", "xdut.xlo.xq2a"} <= set(devices)
     assert len(devices) == len(set(devices))
+
+
+def test_fault_patches_apply(tmp_path):
+    import shutil
+
+    for patch in sorted((ROOT / "tests" / "faults").glob("*.patch")):
+        copy = tmp_path / patch.stem
+        shutil.copytree(ROOT / "circuits", copy / "circuits")
+        result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy,
+                                capture_output=True, text=True)
+        assert result.returncode == 0, f"{patch.name}: {result.stdout}{result.stderr}"
