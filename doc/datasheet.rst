@@ -12,7 +12,7 @@ emitter node returned through L_T (5 nH, resonated at 2.45 GHz). A two-stage CML
 limiter drives the quad, and its output common mode tracks R_D I_0 so that the
 transconductor's V_CE stays under 1.5 V at every corner.
 
-Every figure here is from ``signoff run signoff/rxfront.toml`` at commit d703b42,
+Every figure here is from ``signoff run signoff/rxfront.toml`` at commit 334b6f9,
 on the schematic with estimated wire loads. The figures of every corner are in
 *Results over the corners*.
 
@@ -46,7 +46,7 @@ mixer input to the IF load) is then predicted as
 with the constants below, the same at every corner. Read also the DC difference
 between IFP and IFN and reject a part above 150 mV. A good part stays under 27 mV
 (eight mismatch samples at tt), while a part with the bypassed transconductor side open reads 306 to 582 mV over
-the corners (the planted fault of the signoff run) and would otherwise pass the
+the corners (the planted fault, ``signoff run --only faults`` at commit 97da550) and would otherwise pass the
 gain screen, because L_T shorts the shared emitter node at 10 MHz.
 
 ==============================================================  =======  =========

@@ -6,7 +6,7 @@ only. Each finding below has its failing case, severity, the fix now in the
 circuit and the test or run that covers it. The second part holds two cases from
 a later reading of the plan. Where a covering run is not done yet, the table says
 so. "Results" names the generated document *Results over the corners*, which
-holds the figures of ``signoff run signoff/rxfront.toml`` at commit d703b42. The
+holds the figures of ``signoff run signoff/rxfront.toml`` at commit 334b6f9. The
 figures in the table come from that run too, except the conv timing, which is from
 ``signoff sim signoff/rxfront.toml conv --corner tt``.
 
@@ -83,7 +83,7 @@ Cases from the second review
    * - SR-1
      - A part with the bypassed transconductor side open reads a nominal TM=01 static gain, because L_T shorts the shared node at 10 MHz, while its conversion gain is about 15 dB low. TM=10 reads separate monitor devices and passes too.
      - serious
-     - The tester also reads the DC difference between IFP and IFN in TM=01 against 150 mV. A good part stays under 27 mV over eight mismatch samples at tt, and with the bypassed side open (the planted fault) it reads 306 to 582 mV over the corners.
+     - The tester also reads the DC difference between IFP and IFN in TM=01 against 150 mV. A good part stays under 27 mV over eight mismatch samples at tt, and with the bypassed side open (the planted fault, run by `signoff run --only faults` at commit 97da550) it reads 306 to 582 mV over the corners.
      - Rows tm01_offset and tm01_offset_mismatch, run. The planted fault mixer_side_b_open (R_E of the bypassed side open) is caught by tm01_offset.
    * - SR-2
      - DRC, LVS and extraction planned for the three leaf cells alone would pass a core whose wiring swaps the LNA and mixer bias lines or breaks a spacing rule between cells.

@@ -21,7 +21,7 @@ and predicts its conversion gain, or reads the bias currents.
 
 ## Results at typical
 
-From `signoff run signoff/rxfront.toml` at commit d703b42, schematic with estimated
+From `signoff run signoff/rxfront.toml` at commit 334b6f9, schematic with estimated
 wire loads, tt, 2.5 V, 27 C. *Results over the corners* has
 every corner.
 
@@ -30,7 +30,7 @@ every corner.
 | Conversion gain, -46 dBm, LO -10 dBm | conv | 19.1 dB | at least 16 dB |
 | Gain from a supply ramp through the mode logic | chain | 18.8 dB | at least 16 dB |
 | Compression at -26 dBm | conv | 0.32 dB | at most 1 dB |
-| DSB noise figure (swept-DC-LO estimate from .noise) | noise | 2.71 dB | at most 5.5 dB, stretch 4.0 dB |
+| DSB noise figure (swept-DC-LO estimate from .noise) | noise | 3.01 dB | at most 5.5 dB, stretch 4.0 dB |
 | S11, worst over 2.4 to 2.5 GHz | s11 | -24.1 dB | at most -7 dB, stretch -10 dB |
 | Largest HBT V_CE, normal mode at -26 dBm | conv | 1.28 V | at most 1.5 V |
 | Largest HBT V_CE, TM=01 | testmode | 1.37 V | at most 1.5 V |
