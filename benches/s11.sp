@@ -28,13 +28,13 @@ rdc rfin 0 1g noisy=0
 set num_threads=1
 op
 * Q1 small-signal parameters, 32 identical devices
-let q1_gm = 32*@q.xdut.xin.xlna.xq1_1.qnpn13g2[gm]
-let q1_rpi = 1/(32*@q.xdut.xin.xlna.xq1_1.qnpn13g2[gpi])
-let q1_rb = 1/(32*@q.xdut.xin.xlna.xq1_1.qnpn13g2[gx])
-let q1_cpi = 32*@q.xdut.xin.xlna.xq1_1.qnpn13g2[cbe]
-let q1_cmu = 32*(@q.xdut.xin.xlna.xq1_1.qnpn13g2[cbc]+@q.xdut.xin.xlna.xq1_1.qnpn13g2[cbcp])
+let q1_gm = 32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[gm]
+let q1_rpi = 1/(32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[gpi])
+let q1_rb = 1/(32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[gx])
+let q1_cpi = 32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[cbe]
+let q1_cmu = 32*(@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[cbc]+@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[cbcp])
 let q1_ft = q1_gm/(2*pi*(q1_cpi+q1_cmu))
-let q1_ic = 32*@q.xdut.xin.xlna.xq1_1.qnpn13g2[ic]
+let q1_ic = 32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[ic]
 let q1_ic_ma = 1e3*q1_ic
 echo "q1_ic_ma = $&q1_ic_ma"
 let q1_gm_ms = 1e3*q1_gm

@@ -1,6 +1,6 @@
 stability: two-port of the LNA with its mixer load, for the Edwards-Sinsky mu
 * Port 1 is RFIN, port 2 the LNA output with the mixer hanging on it. The deck wires the
-* signal path of circuits/rxfront.sp itself so that a current can be injected into port 2.
+* top level of circuits/rxfront.sp itself so that a current can be injected into port 2.
 .include circuits/rxfront.sp
 .param lo_dbm = -10
 .param i1 = 1
@@ -13,12 +13,10 @@ ibias 0 ibias 100u
 xdec 0 0 test mon vddd 0 tm_decode
 xtm 0 0 test mon atest mixin monc tsth tstl vcc vddd 0 testmode
 rat atest 0 1meg
-xbias ibias tsth ilna imix ilo iif vcc 0 bias
-xin rfin lnaout ilna monc vcc 0 rf_input
 rlop lop 0 50
 rlon lon 0 50
 xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
-xif lnaout mixin lodp lodn ifp ifn imix iif monc vcc 0 if_chain
+xpath rfin lnaout mixin lodp lodn ifp ifn ibias tsth ilo monc vcc 0 rx_path
 rload ifp ifn 2k
 cload ifp ifn 0.5p
 

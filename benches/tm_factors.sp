@@ -17,7 +17,7 @@ vddd vddd 0 {vddd}
 vtm0 tm0 0 {tm0_level*vddd}
 vtm1 tm1 0 0
 
-.save v(ifp) v(ifn) v(xdut.mixin) v(xdut.lodp) v(xdut.lodn) v(atest) v(xdut.xif.xmix.ea) v(xdut.xif.xmix.eb)
+.save v(ifp) v(ifn) v(xdut.mixin) v(xdut.lodp) v(xdut.lodn) v(atest) v(xdut.xpath.xcore.xmix.ea) v(xdut.xpath.xcore.xmix.eb)
 
 .control
 set num_threads=1
@@ -30,7 +30,7 @@ foreach f 10e6 250e6 2.45e9
   ac lin 1 $f $f
   let mixin = v(xdut.mixin)
   let ifout = (v(ifp) - v(ifn))/v(xdut.mixin)
-  let emit = (v(xdut.xif.xmix.ea) - v(xdut.xif.xmix.eb))/v(xdut.mixin)
+  let emit = (v(xdut.xpath.xcore.xmix.ea) - v(xdut.xpath.xcore.xmix.eb))/v(xdut.mixin)
   let a1 = mag(mixin)
   let a2 = mag(ifout)
   let a3 = mag(emit)

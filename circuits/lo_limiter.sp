@@ -22,8 +22,7 @@ XRHOLD BASEN HOLDPULL GND rppd w=0.5u l=69.8u b=0  $ 36k, sets the hold offset
 XMHOLD HOLDPULL HOLD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ minimum size, on-resistance small against 36k
 
 * stage 1 load and level shift
-XRSHIFT1 VCC SHIFT1 GND rsil w=2u l=128.5u b=0     $ 450 ohm, 0.8 mA tracks the mixer R_D*I_0
-XRFIX1 SHIFT1 TOP1 GND rppd w=6u l=2.62u b=0       $ 125 ohm, fixed part of the shift
+XRSHIFT1 VCC TOP1 GND rppd w=2u l=4.17u b=0       $ 575 ohm at 0.8 mA, rppd like the mixer's R_D*I_0
 XRL1P TOP1 MIDP GND rppd w=2u l=3.59u b=0          $ 500 ohm, 0.4 V differential peak
 XRL1N TOP1 MIDN GND rppd w=2u l=3.59u b=0          $ 500 ohm, matches XRL1P
 
@@ -32,8 +31,7 @@ XQ1A MIDN BASEP EMIT1 GND npn13G2 Nx=2             $ 0.4 mA per Nx when switched
 XQ1B MIDP BASEN EMIT1 GND npn13G2 Nx=2             $ matches XQ1A
 
 * stage 2 load and level shift
-XRSHIFT2 VCC SHIFT2 GND rsil w=4u l=127.6u b=0     $ 225 ohm, 1.6 mA tracks the mixer R_D*I_0
-XRFIX2 SHIFT2 TOP2 GND rppd w=8u l=2.62u b=0       $ 94 ohm, fixed part of the shift
+XRSHIFT2 VCC TOP2 GND rppd w=4u l=5.05u b=0       $ 345 ohm at 1.6 mA, rppd like the mixer's R_D*I_0
 XRL2P TOP2 OUTP GND rppd w=4u l=2.62u b=0          $ 188 ohm, 0.3 V differential peak
 XRL2N TOP2 OUTN GND rppd w=4u l=2.62u b=0          $ 188 ohm, matches XRL2P
 

@@ -15,8 +15,8 @@ def test_probe_lists_are_up_to_date(tmp_path):
 def test_probe_list_holds_every_hbt():
     lines = (ROOT / "benches" / "probes" / "hbt_rxfront.csv").read_text().splitlines()
     devices = [line.split(",")[0] for line in lines[2:]]
-    assert sum(device.startswith("xdut.xin.xlna.xq1_") for device in devices) == 32
-    assert {"xdut.xif.xmix.xqa", "xdut.xif.xmix.xqb", "xdut.xif.xbuf.xqfp", "xdut.xlo.xq2a"} <= set(devices)
+    assert sum(device.startswith("xdut.xpath.xcore.xlna.xq1_") for device in devices) == 32
+    assert {"xdut.xpath.xcore.xmix.xqa", "xdut.xpath.xcore.xmix.xqb", "xdut.xpath.xbuf.xqfp", "xdut.xlo.xq2a"} <= set(devices)
     assert len(devices) == len(set(devices))
 
 
