@@ -16,7 +16,7 @@ F_RF = 2.45e9
 F_LO = 2.2e9
 F_IF = 250e6
 R_SOURCE = 50.0
-MIX_EMF = 5e-3
+P_RF = -46
 T_STOP = 30e-9
 WINDOW = (10e-9, 30e-9)
 STATE_COUNT = 31
@@ -50,18 +50,9 @@ vtm0 tm0 0 0
 vtm1 tm1 0 0
 ibias 0 ibias 100u
 
-* mode logic, test mode and bias as in rxfront
+* mode logic and test mode as in rxfront
 xdec tm0 tm1 test mon vddd 0 tm_decode
 xtm tm0 tm1 test mon atest mixin monc tsth tstl vcc vddd 0 testmode
-xbias ibias tsth ilna imix ilo iif vcc 0 bias
-"""
-
-LNA = """\
-* RF source and LNA
-vrf rfsrc 0 dc 0 ac 1
-rrf rfsrc rfin 50
-iinj 0 lnaout dc 0 ac 0
-xin rfin lnaout ilna monc vcc 0 rf_input
 """
 
 ATEST_BLOCKED = """\
@@ -78,7 +69,6 @@ ATEST_TERMINATED = """\
 rat atest 0 50
 """
 
-
 QUIET_LIMITER = """\
 * limiter with its LO pins quiet behind 50 ohm
 rlop lop 0 50
@@ -86,51 +76,35 @@ rlon lon 0 50
 xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
 """
 
-def mixer(source):
-    """Coupling capacitor, mixer, L_T and IF buffer of rxfront, fed from `source`, with the IF load."""
+
+def signal_path(source_flag=""):
+    """RF source, core, inductors and IF buffer of rxfront, with the IF load."""
     return f"""\
-xif {source} mixin lodp lodn ifp ifn imix iif monc vcc 0 if_chain
+vrf rfsrc 0 dc 0 ac 1 sin(0 {gain.rf_source_peak_v(P_RF)} {F_RF})
+rrf rfsrc rfin 50{source_flag}
+iinj 0 lnaout dc 0 ac 0
+xpath rfin lnaout mixin lodp lodn ifp ifn ibias tsth ilo monc vcc 0 rx_path
 rload ifp ifn 2k
 cload ifp ifn 0.5p
 """
 
 
 def lna_noise_deck():
-    return f"""noise: LNA noise factor with the mixer as its load
+    return f"""noise: LNA output noise with the mixer as its load, and the impedance at its output
 {header()}
 {SUPPLIES}
 {ATEST_BLOCKED}
-{LNA}
+{signal_path()}
 {QUIET_LIMITER}
-{mixer("lnaout")}
 .control
 set num_threads=1
 set sqrnoise
 noise v(lnaout) vrf lin 1 {F_RF} {F_RF} 1
 setplot noise1
 print all > lna_noise.txt
-.endc
-.end
-"""
+setplot const
 
-
-def lna_port_deck():
-    return f"""noise: LNA open-circuit voltage and output impedance without the mixer
-{header()}
-{SUPPLIES}
-{ATEST_BLOCKED}
-{LNA}
-{QUIET_LIMITER}
-* mixer kept for its bias, its input grounded instead of on the LNA
-{mixer("0")}
-.control
-set num_threads=1
-ac lin 1 {F_RF} {F_RF}
-let voc_re = real(v(lnaout))
-let voc_im = imag(v(lnaout))
-print voc_re voc_im > lna_voc.txt
-
-* 1 A into the output with the source quiet gives Z_out
+* 1 A into the LNA output with the source quiet
 alter @vrf[acmag] = 0
 alter @iinj[acmag] = 1
 ac lin 1 {F_RF} {F_RF}
@@ -142,22 +116,13 @@ print zout_re zout_im > lna_zout.txt
 """
 
 
-def mixer_drive(r_out, emf, noisy):
-    flag = "" if noisy else " noisy=0"
-    return f"""\
-* mixer input from an EMF behind the LNA output resistance
-vmix mixsrc 0 dc 0 ac 1 sin(0 {emf} {F_RF})
-rout mixsrc mixdrv {r_out}{flag}
-"""
-
-
-def mixer_tran_deck(r_out, lo_dbm):
+def mixer_tran_deck(lo_dbm):
     alo = np.sqrt(8 * 100 * 1e-3 * 10 ** (lo_dbm / 10))
-    return f"""noise: mixer and buffer conversion gain and the LO at the quad bases
+    return f"""noise: conversion gain from the LNA output to the IF, and the LO at the quad bases
 {header()}
 {SUPPLIES}
 {ATEST_TERMINATED}
-{mixer_drive(r_out, MIX_EMF, True)}
+{signal_path()}
 * LO, 50 ohm a side
 vlop lopsrc 0 dc 0 sin(0 {alo / 2} {F_LO})
 vlon lonsrc 0 dc 0 sin(0 {-alo / 2} {F_LO})
@@ -165,8 +130,7 @@ rlop lopsrc lop 50
 rlon lonsrc lon 50
 xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
 
-{mixer("mixdrv")}
-.save v(ifp) v(ifn) v(lodp) v(lodn)
+.save v(ifp) v(ifn) v(lodp) v(lodn) v(lnaout)
 .options method=gear reltol=1e-4
 
 .control
@@ -177,23 +141,25 @@ tran 5p {T_STOP} 0 5p
 let vif = v(ifp) - v(ifn)
 let vlo = v(lodp) - v(lodn)
 let vcm = (v(lodp) + v(lodn)) / 2
-wrdata mix_tran.txt vif vlo vcm
+let vlna = v(lnaout)
+wrdata mix_tran.txt vif vlo vcm vlna
 .endc
 .end
 """
 
 
-def static_lo_deck(r_out, common_mode, control, nodeset=""):
+def static_lo_deck(common_mode, control, nodeset=""):
     return f"""noise: mixer and buffer at static LO states
 {header()}
 {SUPPLIES}
 {ATEST_BLOCKED}
-{mixer_drive(r_out, 0, False)}
+{signal_path(" noisy=0")}
+* The LNA's own noise reaches the mixer through the coupling capacitor at the IF too.
+* It is counted at RF in the LNA run, so the LNA output is held at AC ground here.
+cquiet lnaout 0 1u
 * quad bases on ideal sources
 vlodp lodp 0 {common_mode}
 vlodn lodn 0 {common_mode}
-
-{mixer("mixdrv")}
 {nodeset}
 .control
 set num_threads=1
@@ -209,7 +175,7 @@ def state_runs(common_mode, states):
         runs.append(
             f"alter vlodp dc = {common_mode + state / 2:.9g}\n"
             f"alter vlodn dc = {common_mode - state / 2:.9g}\n"
-            f"noise v(ifp, ifn) vmix lin 1 {F_IF} {F_IF} 1\n"
+            f"noise v(ifp, ifn) vrf lin 1 {F_IF} {F_IF} 1\n"
             f"print all > {state_file(index)}\n"
             "destroy all\n"
         )
@@ -355,21 +321,19 @@ def main():
     lo_dbm = env_number("SIGNOFF_LO_DBM")
     write_spiceinit(run)
 
-    # LNA noise factor, available gain and output resistance
-    simulate(run, "lna_noise", lna_noise_deck(), ["lna_noise.txt"])
-    _, lna_input_psd, lna_devices = noise_run(run / "lna_noise.txt")
+    # LNA noise at its output, with the source's share, and the impedance there
+    simulate(run, "lna_noise", lna_noise_deck(), ["lna_noise.txt", "lna_zout.txt"])
+    lna_output_psd, lna_input_psd, lna_devices = noise_run(run / "lna_noise.txt")
+    source_psd_rf = noise.thermal_psd(R_SOURCE, kelvin) * lna_output_psd / lna_input_psd
     f_lna = noise.noise_factor(lna_input_psd, noise.thermal_psd(R_SOURCE, kelvin))
-
-    simulate(run, "lna_port", lna_port_deck(), ["lna_voc.txt", "lna_zout.txt"])
-    v_oc = complex(printed_value(run / "lna_voc.txt", "voc_re"), printed_value(run / "lna_voc.txt", "voc_im"))
     z_out = complex(printed_value(run / "lna_zout.txt", "zout_re"), printed_value(run / "lna_zout.txt", "zout_im"))
-    lna_gain = noise.available_gain(v_oc, z_out, 1.0, R_SOURCE)
     r_out = z_out.real
 
-    # mixer conversion gain and LO waveform
-    simulate(run, "mix_tran", mixer_tran_deck(r_out, lo_dbm), ["mix_tran.txt"])
+    # conversion gain from the LNA output node and the LO waveform
+    simulate(run, "mix_tran", mixer_tran_deck(lo_dbm), ["mix_tran.txt"])
     tran = waveform.read_named_table(run / "mix_tran.txt")
-    mix_gain_db = gain.conversion_gain_db(tran["time"], tran["vif"], F_IF, MIX_EMF, *WINDOW)
+    lna_tone = abs(waveform.tone(tran["time"], tran["vlna"], F_RF, *WINDOW))
+    mix_gain_db = gain.conversion_gain_db(tran["time"], tran["vif"], F_IF, lna_tone, *WINDOW)
     inside = (tran["time"] >= WINDOW[0]) & (tran["time"] < WINDOW[1])
     common_mode = float(np.mean(tran["vcm"][inside]))
     states = lo_states(float(np.max(np.abs(tran["vlo"][inside]))))
@@ -378,10 +342,10 @@ def main():
     # mixer noise at static LO states
     # Some states do not find their operating point from scratch (the HBT thermal nodes
     # go NaN), so every state starts from the balanced operating point as a nodeset.
-    simulate(run, "mix_op", static_lo_deck(r_out, common_mode, "op\nprint all > mix_op.txt\n"), ["mix_op.txt"])
+    simulate(run, "mix_op", static_lo_deck(common_mode, "op\nprint all > mix_op.txt\n"), ["mix_op.txt"])
     start = nodeset(run / "mix_op.txt")
     outputs = [state_file(index) for index in range(states.size)]
-    simulate(run, "mix_noise", static_lo_deck(r_out, common_mode, state_runs(common_mode, states), start), outputs)
+    simulate(run, "mix_noise", static_lo_deck(common_mode, state_runs(common_mode, states), start), outputs)
     state_psds = []
     mixer_devices = {}
     for weight, output in zip(weights, outputs):
@@ -391,20 +355,22 @@ def main():
             mixer_devices[name] = mixer_devices.get(name, 0.0) + weight * psd
     mixer_psd = noise.weighted_psd(weights, state_psds)
 
-    # Friis
+    # Friis, with the stages split at the LNA output node
+    # The split needs a reference resistance there; r_out is used, and it cancels
+    # between the mixer's factor and the LNA's gain.
     mix_gain = 10 ** (mix_gain_db / 20)
-    source_psd = noise.thermal_psd(r_out, kelvin) * mix_gain**2
-    f_mix = noise.dsb_noise_factor(mixer_psd + 2 * source_psd, source_psd)
+    lna_gain = source_psd_rf / noise.thermal_psd(r_out, kelvin)
+    reference_psd = noise.thermal_psd(r_out, kelvin) * mix_gain**2
+    f_mix = noise.dsb_noise_factor(mixer_psd + 2 * reference_psd, reference_psd)
     f_total = noise.friis([f_lna, f_mix], [lna_gain])
 
     print("note: nf_dsb_db is a swept-DC-LO estimate from .noise, LNA and mixer combined by Friis")
     print(f"nf_dsb_db = {noise.nf_db(f_total):.4f}")
     print(f"nf_lna_db = {noise.nf_db(f_lna):.4f}")
     print(f"nf_mix_dsb_db = {noise.nf_db(f_mix):.4f}")
-    print(f"lna_available_gain_db = {10 * np.log10(lna_gain):.4f}")
     print(f"mix_gain_db = {mix_gain_db:.4f}")
     print(f"lna_r_out_ohm = {r_out:.3f}")
-    print(f"note: LNA Z_out is {z_out.real:.1f} {z_out.imag:+.1f}j ohm, and the mixer decks use its real part")
+    print(f"note: impedance at the LNA output with the mixer on it is {z_out.real:.1f} {z_out.imag:+.1f}j ohm")
     print(f"note: LO at the quad bases {states[-1]:.3f} V peak differential, common mode {common_mode:.3f} V")
     print(f"note: LNA output noise from {ranking(lna_devices)}")
     print(f"note: mixer output noise from {ranking(mixer_devices)}")
