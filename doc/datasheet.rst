@@ -52,18 +52,24 @@ gain screen, because L_T shorts the shared emitter node at 10 MHz.
 ==============================================================  =======  =========
 Constant                                                        Name     Value
 ==============================================================  =======  =========
-LO-transition factor                                            k_lo     -0.009 dB
-Parasitic-capacitance factor (what remains at tt)               k_par    -0.982 dB
-IF response at 250 MHz against 10 MHz                           k_if     +0.918 dB
-Input network response at 2.45 GHz against 10 MHz              k_in     +0.992 dB
-TG path from the ATEST source EMF to the mixer input at 10 MHz  k_tg     -0.331 dB
+LO-transition factor                                            k_lo     -0.011 dB
+Parasitic-capacitance factor at the quad                        k_par    -0.003 dB
+IF response at 250 MHz against 10 MHz                           k_if     -0.096 dB
+Input network response at 2.45 GHz against 10 MHz              k_in     +1.034 dB
+TG path from the ATEST source EMF to the mixer input at 10 MHz  k_tg     -0.330 dB
 ==============================================================  =======  =========
 
 The constants are frozen by ``make constants`` from the tm_factors bench at tt. The
 LO-transition factor is the fundamental of tanh(v_LO/2V_T) at the quad against that
-of a square wave. The parasitic factor is not simulated on its own: it is what
-remains of the measured tt conversion gain after the other four. Over the corners
-the prediction error stays within 0.40 dB (testmode bench).
+of a square wave. The other four come from small-signal runs in TM=01 with the quad
+held. The parasitic factor is the quad's collector current over the transconductor's
+emitter current, at 2.45 GHz against 10 MHz. We find the collector current by
+driving a test current across the IF nodes, and the same test current gives the IF
+response from the quad collectors to the IF output. Every factor is simulated, so the
+prediction error is a true residual at tt too. It stays within 0.25 dB over the
+corners and within 0.34 dB over eight mismatch samples at each corner (testmode
+bench). The largest error is at ss_cold, where the input network's rise from 10 MHz
+to 2.45 GHz is 0.20 dB below the tt constant.
 
 Bias monitor (TM=10). Force ATEST to 1.2 V and read the current, 301 uA at tt, which
 is (I_LNA + I_MIX)/20 within 6.2% at every corner (tm10 bench).

@@ -3,7 +3,13 @@ import math
 
 import pytest
 
-from akebi_rxfront.testmode import PredictionConstants, load_constants, predict_gain_db, prediction_error_db
+from akebi_rxfront.testmode import (
+    PredictionConstants,
+    load_constants,
+    predict_gain_db,
+    prediction_error_db,
+    small_signal_factors,
+)
 
 
 def test_load_and_predict(cases):
@@ -57,3 +63,43 @@ def test_prediction_error():
     assert prediction_error_db(-8.25, -7.5) == pytest.approx(0.75)
     with pytest.raises(ValueError):
         prediction_error_db(-7.5, float("nan"))
+
+
+def synthetic_point(tg, emitter, parasitic, quad_impedance, transimpedance, emitter_resistance=80.0):
+    """AC responses of an ideal chain: TG, input network, R_E, quad and IF network."""
+    mixin = tg
+    emit = mixin * emitter
+    quad_current = emit / emitter_resistance * parasitic
+    return {
+        "mixin": mixin,
+        "ifout": quad_current * transimpedance,
+        "emit": emit,
+        "quad": quad_current * quad_impedance,
+        "quad_injected": quad_impedance,
+        "ifout_injected": transimpedance,
+    }
+
+
+@pytest.mark.parametrize("emitter_resistance", [80.0, 95.0])
+def test_small_signal_factors(emitter_resistance):
+    low = synthetic_point(0.96, 0.67, 0.999, 795 - 4j, 785 - 5j, emitter_resistance)
+    intermediate = synthetic_point(0.78 - 0.3j, 0.75 + 0.1j, 0.998 - 0.01j, 780 - 105j, 700 - 300j, emitter_resistance)
+    rf = synthetic_point(0.36 - 0.16j, 0.5 + 0.6j, 0.9 - 0.3j, 280 - 396j, 180 - 427j, emitter_resistance)
+    factors = small_signal_factors(low, intermediate, rf)
+
+    assert factors["tg_loss_db"] == pytest.approx(20 * math.log10(0.96))
+    assert factors["static_mixer_db"] == pytest.approx(20 * math.log10(0.67 * 0.999 * abs(785 - 5j) / emitter_resistance))
+    assert factors["if_response_db"] == pytest.approx(20 * math.log10(abs(700 - 300j) / abs(785 - 5j)))
+    assert factors["input_response_db"] == pytest.approx(20 * math.log10(abs(0.5 + 0.6j) / 0.67))
+    # the quad's IF impedance and R_E both cancel
+    assert factors["parasitic_db"] == pytest.approx(20 * math.log10(abs(0.9 - 0.3j) / 0.999))
+
+
+def test_small_signal_factors_input_checks():
+    point = synthetic_point(0.96, 0.67, 0.999, 795 - 4j, 785 - 5j)
+    with pytest.raises(ValueError, match="rf: missing quad_injected"):
+        small_signal_factors(point, point, {k: v for k, v in point.items() if k != "quad_injected"})
+    with pytest.raises(ValueError, match="low: emit must be finite and non-zero"):
+        small_signal_factors(dict(point, emit=0), point, point)
+    with pytest.raises(ValueError, match="intermediate: ifout must be finite"):
+        small_signal_factors(point, dict(point, ifout=complex("nan")), point)
