@@ -5,7 +5,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 DEPS := numpy scipy scikit-rf pytest
 
-.PHONY: all deps netlists check-generated pytest signoff test typical pending constants
+.PHONY: all deps netlists check-generated pytest signoff test typical pending constants rules
 
 all: netlists
 
@@ -45,3 +45,7 @@ typical: deps
 # re-freeze the test-mode constants from the typical corner
 constants:
 	$(PYTHON) scripts/freeze_testmode_constants.py
+
+# LU.b and wide-metal spacing margins of the drawn core
+rules: layout
+	$(PYTHON) scripts/layout_rules.py build/gds/core.gds --cell core
