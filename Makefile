@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-DEPS := numpy scipy scikit-rf pytest
+DEPS := numpy scipy scikit-rf pytest klayout
 
 .PHONY: all deps netlists check-generated pytest signoff test typical pending constants rules
 
