@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met on the way to the first cut, with its cause and fix.
+Each design failure met on the way to the first cut and since, with its cause and fix.
 Figures are from ``signoff sim signoff/rxfront.toml BENCH --corner tt`` unless a
 corner is named. The notes on the mode pins, the monitor switches and the limiter
 quote standalone block decks that were run while designing those blocks and are
@@ -91,10 +91,11 @@ so the tails came out 3 to 7% low and the limiter's output common mode up to
 
 Limiter common mode at the process corners
 ------------------------------------------
-The fixed 0.3 V part of the limiter's shift is rppd, whose sheet resistance moves
-by 10% with process, so the output common mode is 16 to 22 mV off its target at
-the ss and ff corners (tracking over temperature is right). It is not fixed yet.
-It costs nothing visible in the V_CE and compression rows.
+On the first cut the fixed 0.3 V part of the limiter's shift was rppd, whose sheet
+resistance moves by 10% with process, so the output common mode was 16 to 22 mV
+off its target at the ss and ff corners. Since the transconductor bias change
+below, R_D I_0 follows rppd and not rsil, so both shift resistors are now a single
+rppd resistor each, and the shift follows R_D I_0 over process and temperature.
 
 Limiter hold against a running LO
 ---------------------------------
@@ -125,3 +126,69 @@ With the external 100 nF ATEST block in the mixer transient of the noise bench,
 the ss_cold run stopped with "timestep too small" on the ATEST source. That deck
 returns ATEST to ground through 50 ohm alone, which is a short at RF as the block
 is.
+
+Cascade IIP3 below -15 dBm
+--------------------------
+The first cut's two-tone run (twotone bench, -40 dBm a tone) read -16.4 dBm at
+tt. IM3 read at the transconductor emitters was about 6 dB better, so the 0.8 mA
+IF followers were the largest part, and the transconductor lost a further 4.6 dB
+at ff_cold because I_0 was fixed while R_E (rsil) is 20% low at cold. We made
+three changes:
+
+- the followers run at 3 mA a side (Nx=10, 30:1 hv NMOS sinks, a 42 ohm feed),
+- the transconductor replica's emitter resistor is now rppd, so the bench current
+  across it fixes I_0 (R_E + 2 R_LT) and I_0 tracks 1/R_E over temperature,
+- R_E went from 70 to 80 ohm and R_D from 360 to 400 ohm, so I_0 R_E is 100 mV
+  at tt and the mixer gain is unchanged.
+
+The twotone bench then read -8.8 dBm at tt, and -10.4 dBm at worst over the
+corners and crossings (ff devices with wcs passives at -40 C, crossings run of
+``make crossings``). Supply power went from 27.5 to 38.6 mW (power bench, tt).
+
+Gain short at the slow-device, fast-passive crossing
+----------------------------------------------------
+The conv bench at ss devices with bcs passives, 85 C and 2.375 V read 15.77 dB on
+the first cut, and 16.2 dB after the IIP3 changes, while ff devices with wcs
+passives at -40 C read 22.8 dB. About 2.7 dB of that spread was temperature,
+because Q1's g_m at a fixed bias falls as it warms while R_L in rppd stays put.
+R_L is now 55 ohm rppd in series with 55 ohm rsil, whose +3100 ppm/K offsets most
+of the fall. The crossing then read 17.1 dB and the cold end 22.7 dB
+(``signoff sim signoff/crossings/rxfront_crossings.toml conv --corner CORNER``),
+and 16.8 dB at worst over eight mismatch samples. A fully rsil R_L was estimated
+first and rejected, since rsil's 14% process spread would then set the low end at
+ss devices with bcs passives at -40 C instead. The crossing is now a corner of
+rxfront.toml.
+
+Test-mode parasitic factor was a remainder
+------------------------------------------
+The parasitic factor used to be what was left of the measured tt gain after the
+other four factors, so the prediction error at tt was zero by construction. It is
+now simulated on its own: with the quad held in TM=01, the AC current reaching
+the quad collectors (read through a test current at the IF nodes) over the
+transconductor's emitter current, at 2.45 GHz against 10 MHz. It came out near
+-0.003 dB, not the -0.98 dB of the remainder, because the old IF response term was
+taken from MIXIN and counted the input network's 1 dB rise from 10 to 250 MHz a
+second time. The IF response is now taken from the quad collectors to the IF
+output. With all five factors frozen from tt, the error is 0.13 dB at tt and
+0.25 dB at worst over the corners (tm_factors and testmode benches).
+
+Noise bench once the core is one cell
+-------------------------------------
+The LNA, mixer and bias are one drawn cell now, so the noise bench can no longer
+run the mixer without the LNA. It splits the chain at the LNA output node
+instead: the LNA run gives the output noise there and the source's share of it,
+the mixer transient gives the conversion gain from that node to the IF, and the
+static-LO runs hold that node at AC ground through 1 uF. Without that capacitor
+the LNA's own noise at 250 MHz reaches the transconductor through the coupling
+capacitor and is counted a second time. The DSB NF at tt moved from 3.01 to
+2.93 dB with the other changes of this revision.
+
+Two-tone slope under 3 dB/dB
+----------------------------
+The slope check from -50 to -40 dBm a tone (``scripts/twotone_slope.py``) read
+2.44 dB/dB at tt and 2.06 dB/dB at ff_cold, LO -10 dBm. At -50 dBm the IM3
+products sit about 82 dB under the tones, where the transient's own error shows.
+With reltol=1e-5 in place of 1e-4 the IIP3 read at -50 dBm moved by 1.1 dB (tt)
+and the slope rose to 2.59 and 2.88 dB/dB at the two LO levels, while the reading
+at -40 dBm moved by 0.4 dB or less. The CI figure at -40 dBm and reltol=1e-4 is
+therefore pessimistic by up to 0.4 dB, and the bench keeps it.
