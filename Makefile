@@ -5,7 +5,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 DEPS := numpy scipy scikit-rf pytest
 
-.PHONY: all deps netlists check-generated pytest signoff test typical pending constants
+.PHONY: all deps netlists layout check-generated pytest signoff test typical pending constants
 
 all: netlists
 
@@ -16,6 +16,11 @@ netlists:
 	$(PYTHON) scripts/gen_tm_decode.py
 	$(PYTHON) scripts/gen_probes.py
 
+# drawn core, build/core.gds
+layout:
+	mkdir -p build
+	$(PYTHON_EXE) scripts/draw_core.py build/core.gds
+
 # generated files must match their generators
 check-generated: netlists
 	git diff --exit-code -- circuits/tm_decode.sp benches/probes
@@ -23,7 +28,7 @@ check-generated: netlists
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
