@@ -1,3 +1,4 @@
+"""Draws the core cell of akebi-rxfront: $PYTHON_EXE scripts/draw_core.py OUT.gds"""
 import os
 import sys
 
@@ -26,21 +27,26 @@ layout = db.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 
-# metal stack: index -> (drawing layer, via below it)
+# Devices keep to Metal1 and Metal2. Wires run vertically on Metal3 and horizontally on
+# Metal4, so two wires only meet where a via is drawn. MIM plates are Metal5 and TopMetal1.
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 GATPOLY, CONT, NWELL, THICKOX = (5, 0), (6, 0), (31, 0), (44, 0)
 
-shapes = {}  # (cell, metal) -> list of (net, box) for the short check
 
+def snap(value):
+    return round(value * 200) / 200
 
 class Block:
+    """A cell whose metal is recorded under net names, so that shorts() can compare nets before LVS does."""
+
     def __init__(self, name):
         self.cell = layout.create_cell(name)
         self.owned = {}
 
     def box(self, layer, x1, y1, x2, y2, net=None, metal=None):
-        b = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        left, bottom = snap(min(x1, x2)), snap(min(y1, y2))
+        b = db.DBox(left, bottom, left + snap(abs(x2 - x1)), bottom + snap(abs(y2 - y1)))
         self.cell.shapes(layout.layer(*layer)).insert(b)
         if net is not None:
             self.owned.setdefault(metal, []).append((net, b))
@@ -73,8 +79,9 @@ class Block:
             self.via(k, net, x, y, n)
 
     def place(self, pcell, params, x, y, trans=0, mirror=False):
+        # the offset must go in as a vector: DTrans(3, 0) alone is a rotation code
         cell = layout.create_cell(pcell, "SG13_dev", params)
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(trans, mirror, db.DVector(x, y))))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(trans, mirror, db.DVector(snap(x), snap(y)))))
         return cell
 
     def label(self, level, net, x, y):
@@ -172,9 +179,10 @@ def drop(block, net, x, y, track, low=1, width=0.5):
     block.via(3, net, x, track)
 
 
-def stripes(length, longest):
-    count = -(-length // longest)
-    return int(count), round(length / count / 0.005) * 0.005
+def stripes(name, count):
+    """Width and stripe length of a resistor drawn as count equal stripes in series."""
+    w, l = SIZE[name]
+    return w, snap(l / count)
 
 
 def draw_lna():
@@ -186,6 +194,8 @@ def draw_lna():
     reach = {}
 
     # Q1 array with the mirror and monitor units inside
+    # Both sets of four Nx=4 units share the centroid of the 8 by 5 array. Their lanes run
+    # down on Metal3 between the Q1 via stacks, which sit at the ends of each device.
     for row in range(5):
         y = row * pitch_y
         for col in range(8):
@@ -214,7 +224,6 @@ def draw_lna():
         lna.npn(col * pitch_x, y, 10, "OUT", "vb2", "mid", cx=ends, bx=ends, ex=ends)
     lna.hwire(4, "OUT", y + 2, 52.5, 150, 1.4)
     lna.hwire(4, "mid", y, -8.3, 206.2, 1.2)
-    lna.hwire(4, "vb2", y - 2, 52.5, 159.0, 1.4)
     for x in (-8.3, 204.0):
         lna.via(3, "mid", x, y)
     lna.npn(160, y, 1, "vb2", "vb2", "tap1", cx=(159.0,), bx=(159.0,), ex=(161.0,), top=3)
@@ -228,57 +237,59 @@ def draw_lna():
         lna.via(3, "tap1", x, y + 8)
 
     # edge columns of the array
-    lna.vwire(3, "B", -4.5, -56, 4 * pitch_y - 2, 1.0)
-    lna.vwire(3, "E", -6.3, -58, 4 * pitch_y, 1.4)
     lna.vwire(3, "mid", -8.3, 2, 5 * pitch_y, 1.4)
     lna.vwire(3, "E", 206.2, 0, 4 * pitch_y, 1.4)
     lna.vwire(3, "mid", 204.0, 2, 5 * pitch_y, 1.4)
 
     # load, supply filter and cascode base string
     base = 61.0
+    rail = base + max(SIZE[name][1] for name in ("xrl", "xrf", "xra", "xrb")) + 3
+    vccl, vcc_rail, gnd_rail = rail, rail + 2, rail + 4
     w, l = SIZE["xrl"]
     out, vccl1 = lna.res("rppd", 60, base, w, l, 1, "OUT", "vccl", shift=(-3, 3))
     drop(lna, "OUT", *out, y + 2)
-    drop(lna, "vccl", *vccl1, 74)
+    drop(lna, "vccl", *vccl1, vccl)
     w, l = SIZE["xrf"]
     vcc, vccl2 = lna.res("rppd", 80, base, w, l, 1, "VCC", "vccl", shift=(-6, 6))
-    drop(lna, "VCC", *vcc, 76)
-    drop(lna, "vccl", *vccl2, 74)
+    drop(lna, "VCC", *vcc, vcc_rail)
+    drop(lna, "vccl", *vccl2, vccl)
     w, l = SIZE["xra"]
     vb2, vcc = lna.res("rppd", 110, base, w, l, 1, "vb2", "VCC")
     drop(lna, "vb2", *vb2, y - 2)
-    drop(lna, "VCC", *vcc, 76)
+    drop(lna, "VCC", *vcc, vcc_rail)
     w, l = SIZE["xrb"]
     tap2, gnd = lna.res("rppd", 186.5, base, w, l, 1, "tap2", "GND")
     lna.stack("tap2", *tap2, 1, 3)
     lna.vwire(3, "tap2", 187.0, y, tap2[1])
-    drop(lna, "GND", *gnd, 78)
+    drop(lna, "GND", *gnd, gnd_rail)
 
     # bypass capacitors
     w, l = SIZE["xcb2"]
-    top, bottom = lna.cap(2, 81, w, l, "vb2", "GND", at=0.1)
+    top, bottom = lna.cap(2, gnd_rail + 3, w, l, "vb2", "GND", at=0.1)
     drop(lna, "vb2", *top, y - 2, low=4)
-    drop(lna, "GND", *bottom, 78, low=4)
+    lna.hwire(4, "vb2", y - 2, min(52.5, top[0]), 159.0, 1.4)
+    drop(lna, "GND", *bottom, gnd_rail, low=4)
     left = 2 + w + 13
     w, l = SIZE["xcf"]
-    top, bottom = lna.cap(left, 81, w, l, "vccl", "GND", at=0.1)
-    drop(lna, "vccl", *top, 74, low=4)
-    drop(lna, "GND", *bottom, 78, low=4)
-    lna.hwire(4, "vccl", 74, 68, top[0])
-    lna.hwire(4, "VCC", 76, 84, 216)
-    lna.hwire(4, "GND", 78, 0.4, 216, 1.0)
+    top, bottom = lna.cap(left, gnd_rail + 3, w, l, "vccl", "GND", at=0.1)
+    drop(lna, "vccl", *top, vccl, low=4)
+    drop(lna, "GND", *bottom, gnd_rail, low=4)
+    lna.hwire(4, "vccl", vccl, min(68, top[0]), max(96, top[0]))
+    lna.hwire(4, "VCC", vcc_rail, 84, 216)
+    lna.hwire(4, "GND", gnd_rail, 0.4, 216, 1.0)
 
     # mirror and monitor resistors under the array, ends up
     ceiling = -14.5
+    hanging = [SIZE[name][1] for name in ("xrbf", "xrem", "xremon", "xcm")] + [stripes("xrm", 8)[1], stripes("xrmon", 8)[1]]
+    floor = ceiling - max(hanging) - 3.5
     w, l = SIZE["xrbf"]
     ibl, b = lna.res("rppd", 16, ceiling - l, w, l, 1, "IBL", "B", flip=True)
     drop(lna, "IBL", *ibl, bundle["IBL"])
-    drop(lna, "B", *b, -56)
+    drop(lna, "B", *b, floor - 2)
     reach["IBL"].append(ibl[0])
     for name, x, net in (("xrm", 40, "bm"), ("xrmon", 58, "bmon")):
-        w, l = SIZE[name]
-        count, part = stripes(l, 25)
-        ibl, other = lna.res("rppd", x, ceiling - part, w, part, count, "IBL", net, flip=True)
+        w, part = stripes(name, 8)
+        ibl, other = lna.res("rppd", x, ceiling - part, w, part, 8, "IBL", net, flip=True)
         drop(lna, "IBL", *ibl, bundle["IBL"])
         drop(lna, net, *other, bundle[net])
         reach["IBL"].append(ibl[0])
@@ -287,42 +298,46 @@ def draw_lna():
         w, l = SIZE[name]
         emitter, gnd = lna.res("rsil", x, ceiling - l, w, l, 1, net, "GND", flip=True)
         drop(lna, net, *emitter, bundle[net])
-        drop(lna, "GND", *gnd, -54)
+        drop(lna, "GND", *gnd, floor)
         reach[net].append(emitter[0])
     w, l = SIZE["xcm"]
-    top, bottom = lna.cap(120, ceiling - l, w, l, "IBL", "GND", at=0.9)
+    top, bottom = lna.cap(120, ceiling - l, w, l, "IBL", "GND", top_side=-1, bottom_side=1, at=0.9)
     drop(lna, "IBL", *top, bundle["IBL"], low=4)
-    drop(lna, "GND", *bottom, -54, low=4)
-    reach["IBL"] += [top[0], 170.0]
-    reach["MONC"].append(175.0)
+    drop(lna, "GND", *bottom, floor, low=4)
+    exit_x = max(170.0, 120 + w + 10)
+    reach["IBL"] += [top[0], exit_x]
+    reach["MONC"].append(exit_x + 5)
     for net, xs in reach.items():
         lna.hwire(4, net, bundle[net], min(xs), max(xs))
 
     # exits and ground
-    lna.hwire(4, "B", -56, -20, 16.5)
-    lna.hwire(4, "E", -58, -20, -6.3)
-    lna.via(3, "B", -4.5, -56)
-    lna.via(3, "E", -6.3, -58)
-    lna.vwire(3, "IBL", 170.0, -62, bundle["IBL"])
-    lna.vwire(3, "MONC", 175.0, -62, bundle["MONC"])
-    lna.via(3, "IBL", 170.0, bundle["IBL"])
-    lna.via(3, "MONC", 175.0, bundle["MONC"])
+    lna.vwire(3, "B", -4.5, floor - 2, 4 * pitch_y - 2, 1.0)
+    lna.vwire(3, "E", -6.3, floor - 4, 4 * pitch_y, 1.4)
+    lna.hwire(4, "B", floor - 2, -20, 16.5)
+    lna.hwire(4, "E", floor - 4, -20, -6.3)
+    lna.via(3, "B", -4.5, floor - 2)
+    lna.via(3, "E", -6.3, floor - 4)
+    lna.vwire(3, "IBL", exit_x, floor - 8, bundle["IBL"])
+    lna.vwire(3, "MONC", exit_x + 5, floor - 8, bundle["MONC"])
+    lna.via(3, "IBL", exit_x, bundle["IBL"])
+    lna.via(3, "MONC", exit_x + 5, bundle["MONC"])
     lna.vwire(3, "OUT", 150, y + 2, 100)
     lna.via(3, "OUT", 150, y + 2)
     lna.via(3, "OUT", 150, 100)
     lna.hwire(4, "OUT", 100, 150, 216)
-    lna.hwire(4, "GND", -54, 70, 212, 1.0)
-    lna.vwire(3, "GND", 212, -54, 78, 1.4)
-    for yy in (-54, 78):
+    lna.hwire(4, "GND", floor, 70, 212, 1.0)
+    lna.vwire(3, "GND", 212, floor, gnd_rail, 1.4)
+    for yy in (floor, gnd_rail):
         lna.via(3, "GND", 212, yy)
-    for x in (100, 140, 180, 200):
-        lna.tap(x - 1, -55, 2, 2)
-        lna.stack("GND", x, -54, 1, 4)
-    for x in (20, 40, 90, 140, 160, 200):
-        lna.tap(x - 1, 77, 2, 2)
-        lna.stack("GND", x, 78, 1, 4)
-    ports = {"B": (4, -20, -56), "E": (4, -20, -58), "OUT": (4, 216, 100), "IBL": (3, 170.0, -62),
-             "MONC": (3, 175.0, -62), "VCC": (4, 216, 76), "GND": (4, 216, 78)}
+    for x in (90, 100, 110, 205):
+        lna.tap(x - 1, floor - 1, 2, 2)
+        lna.stack("GND", x, floor, 1, 4)
+    for x in (30, 140, 160, 200):
+        lna.tap(x - 1, gnd_rail - 1, 2, 2)
+        lna.stack("GND", x, gnd_rail, 1, 4)
+    ports = {"B": (4, -20, floor - 2), "E": (4, -20, floor - 4), "OUT": (4, 216, 100),
+             "IBL": (3, exit_x, floor - 8), "MONC": (3, exit_x + 5, floor - 8), "VCC": (4, 216, vcc_rail),
+             "GND": (4, 216, gnd_rail)}
     return lna, ports
 
 
@@ -330,7 +345,6 @@ def draw_mixer():
     mix = Block("mixer")
 
     # transconductor pair, replica and monitor copy beside it
-    pieces = []
     for x, c, b, e in ((0, "ca", "MIXIN", "ea"), (26, "cb", "inb", "eb")):
         ends = (x + 1.0, x + 15.6)
         mix.npn(x, 0, 10, c, b, e, cx=ends, bx=ends, ex=ends)
@@ -366,17 +380,18 @@ def draw_mixer():
             mix.via(3, net, x, y)
 
     # R_D pair with a dummy at each end, both ends of every resistor down
-    w, l = SIZE["xrdp"]
-    count, part = stripes(l, 30)
-    floor = 34.5
+    # A dummy has both ends on VCC, so LVS drops it as shorted.
+    count = 4
+    w, part = stripes("xrdp", count)
+    loads = 34.5
     pitch = w + 1.5
     x = 0
-    dummy = lambda x: mix.res("rsil", x, floor, w, part, 1, "VCC", "VCC", shift=(0.5, -0.5))
+    dummy = lambda x: mix.res("rsil", x, loads, w, part, 1, "VCC", "VCC", shift=(0.5, -0.5))
     for end in dummy(x):
         drop(mix, "VCC", *end, 29.5)
     x += pitch
     for net, track in (("IFP", 30.7), ("IFN", 31.9)):
-        vcc, out = mix.res("rsil", x, floor, w, part, count, "VCC", net, pitch=pitch)
+        vcc, out = mix.res("rsil", x, loads, w, part, count, "VCC", net, pitch=pitch)
         drop(mix, "VCC", *vcc, 29.5)
         drop(mix, net, *out, track)
         x += count * pitch
@@ -385,9 +400,9 @@ def draw_mixer():
 
     # IF capacitors
     w, l = SIZE["xcfp"]
-    left = x + 8
+    left = max(x + 8, 66)
     for net, track in (("IFP", 30.7), ("IFN", 31.9)):
-        top, bottom = mix.cap(left, floor + 1.5, w, l, net, "VCC")
+        top, bottom = mix.cap(left, loads + 1.5, w, l, net, "VCC")
         drop(mix, net, *top, track, low=4)
         drop(mix, "VCC", *bottom, 29.5, low=4)
         left += w + 8
@@ -396,8 +411,12 @@ def draw_mixer():
     mix.hwire(4, "IFN", 31.9, 29.0, left + 10)
 
     # pair and replica terminals down to the channel under the pair
+    ceiling = -12.5
+    hanging = [SIZE[name][1] for name in ("xrea", "xreb", "xrba", "xrbb", "xrer", "xcbb")]
+    hanging += [stripes(name, 5)[1] for name in ("xrr", "xrmm", "xremm")]
+    floor = ceiling - max(hanging) - 4
     track = {"ea": -5.5, "er": -5.5, "eb": -6.7, "br": -6.7, "MIXIN": -7.9, "emm": -7.9,
-             "bmm": -9.1, "inb": -10.3, "TAIL": -61, "IBM": -63, "GND": -65}
+             "bmm": -9.1, "inb": -10.3, "TAIL": floor, "IBM": floor - 2, "GND": floor - 4}
     reach = {}
     for net, x, y in (("ea", 4.0, 0), ("MIXIN", 9.0, -2), ("eb", 30.0, 0), ("inb", 35.0, -2),
                       ("er", 52.0, 0), ("br", 53.0, -2), ("emm", 60.0, 0), ("bmm", 61.0, -2), ("IBM", 51.0, 2)):
@@ -408,7 +427,6 @@ def draw_mixer():
         reach.setdefault(net, []).append(x)
 
     # R_E pair with grounded dummies, then the bias resistors, all hanging from the channel
-    ceiling = -12.5
     w, l = SIZE["xrea"]
     x = 8
     for net in ("GND", "ea", "eb", "GND"):
@@ -435,16 +453,14 @@ def draw_mixer():
     drop(mix, "GND", *gnd, track["GND"])
     reach["er"].append(emitter[0])
     for name, x, net in (("xrr", 68, "br"), ("xrmm", 80, "bmm")):
-        w, l = SIZE[name]
-        count, part = stripes(l, 20)
-        base, ibm = mix.res("rppd", x, ceiling - part, w, part, count, net, "IBM", flip=True)
+        w, part = stripes(name, 5)
+        base, ibm = mix.res("rppd", x, ceiling - part, w, part, 5, net, "IBM", flip=True)
         drop(mix, net, *base, track[net])
         drop(mix, "IBM", *ibm, track["IBM"])
         reach[net].append(base[0])
         reach["IBM"].append(ibm[0])
-    w, l = SIZE["xremm"]
-    count, part = stripes(l, 30)
-    emitter, gnd = mix.res("rsil", 92, ceiling - part, w, part, count, "emm", "GND", flip=True, pitch=2.5)
+    w, part = stripes("xremm", 5)
+    emitter, gnd = mix.res("rsil", 92, ceiling - part, w, part, 5, "emm", "GND", flip=True, pitch=2.5)
     drop(mix, "emm", *emitter, track["emm"])
     drop(mix, "GND", *gnd, track["GND"])
     reach["emm"].append(emitter[0])
@@ -458,32 +474,35 @@ def draw_mixer():
     w, l = SIZE["xct"]
     top, bottom = mix.cap(110, track["GND"] - 4 - l, w, l, "TAIL", "GND", at=0.9)
     drop(mix, "TAIL", *top, track["TAIL"], low=4)
-    mix.vwire(3, "GND", bottom[0], bottom[1], track["GND"], 0.5)
-    mix.via(3, "GND", *bottom)
-    mix.via(3, "GND", bottom[0], track["GND"])
+    drop(mix, "GND", *bottom, track["GND"], low=4)
     reach["TAIL"].append(top[0])
 
     # exits
     reach["MIXIN"].append(-10)
-    reach["TAIL"].append(160)
+    edge = max(160, 118 + SIZE["xcbb"][0])
+    reach["TAIL"].append(edge)
     reach["IBM"].append(-10)
-    reach["GND"] = [-10, 160]
+    reach["GND"] = [-10, edge]
     for net, xs in reach.items():
         mix.hwire(4, net, track[net], min(xs), max(xs), 1.0 if net == "GND" else 0.6)
-    mix.vwire(3, "MONC", 59.0, 2, 76, 0.5)
-    for x in (20, 45, 75, 125, 150):
+    monc = loads + part + 10
+    mix.vwire(3, "MONC", 59.0, 2, monc, 0.5)
+    for x in (20, 45, 75, edge - 4):
         mix.tap(x - 1, track["GND"] - 1, 2, 2)
         mix.stack("GND", x, track["GND"], 1, 4)
     ports = {"MIXIN": (4, -10, -7.9), "LOP": (4, -10, 21.6), "LON": (4, -10, 12.0), "IFP": (4, left + 10, 30.7),
-             "IFN": (4, left + 10, 31.9), "TAIL": (4, 160, -61), "IBM": (4, -10, -63), "MONC": (3, 59.0, 76),
-             "VCC": (4, -10, 29.5), "GND": (4, -10, -65)}
+             "IFN": (4, left + 10, 31.9), "TAIL": (4, edge, track["TAIL"]),
+             "IBM": (4, -10, track["IBM"]), "MONC": (3, 59.0, monc), "VCC": (4, -10, 29.5), "GND": (4, -10, track["GND"])}
     return mix, ports
 
 
 
 
-def pmos(blk, x, name, gate, sources, drains, top=5.0):
-    """hv PMOS with its diffusion top at y = top: sources down to the rail, drains up on Metal2, gate bar on Metal1."""
+def pmos(blk, x, name, sources, drains, top=5.0):
+    """hv PMOS with its diffusion top at y = top: sources down to the rail, drains up on Metal2.
+
+    The kit's PCell has no gate contacts, so a contacted poly bar is drawn above the fingers.
+    """
     w, l, ng = MOS[name]
     finger = w / ng
     blk.place("pmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x, top - finger)
@@ -509,15 +528,16 @@ def draw_bias():
     bias = Block("bias")
 
     # PMOS row in one well: mirrors around the diode, switch at the end
+    # The diode's drains reach the gate bar through Via1 where they cross it.
     x = 0
     spans = {}
     for name, drain in (("xmpl", "lnam"), ("xmpm", "IMIX"), ("xmpd", "pg"), ("xmpo", "ILO"),
                         ("xmpi", "IIF"), ("xmpt", "ILNA")):
-        end = pmos(bias, x, name, "pg", "VCC", drain)
+        end = pmos(bias, x, name, "VCC", drain)
         spans[name] = (x, end)
         x = end + 2
     switch = x + 2
-    end = pmos(bias, switch, "xmsw", "TSTH", "lnam", "ILNA")
+    end = pmos(bias, switch, "xmsw", "lnam", "ILNA")
     bias.metal(1, "pg", -2.5, 5.45, spans["xmpt"][1], 5.75)
     bias.metal(1, "TSTH", switch + 0.3, 5.45, 90.0, 5.75)
     bias.metal(1, "VCC", 0, -1.7, spans["xmpt"][1], -0.9)
@@ -556,26 +576,28 @@ def draw_bias():
 
     # degeneration and drop resistors
     ceiling = -17.0
+    cs_track = ceiling - max(SIZE["xrref"][1], SIZE["xrs"][1]) - 2
+    gnd_track = cs_track - 2
     for name, x, net in (("xrref", 6.5, "eref"), ("xrs", 13.5, "es")):
         w, l = SIZE[name]
         emitter, gnd = bias.res("rppd", x, ceiling - l, w, l, 1, net, "GND", flip=True)
         bias.stack(net, *emitter, 1, 3)
         bias.vwire(3, net, emitter[0], emitter[1], -11)
-        drop(bias, "GND", *gnd, -32)
+        drop(bias, "GND", *gnd, gnd_track)
     w, l = SIZE["xrc"]
     cs, pg = bias.res("rppd", -2.5, -12.5 - l, w, l, 1, "cs", "pg")
     bias.stack("pg", *pg, 1, 3)
     bias.vwire(3, "pg", pg[0], pg[1], 5.6)
     bias.stack("pg", pg[0], 5.6, 1, 3)
-    drop(bias, "cs", *cs, -30)
-    drop(bias, "cs", 13.0, -9, -30, low=3)
-    bias.hwire(4, "cs", -30, -2.0, 13.0)
-    bias.hwire(4, "GND", -32, 0, 95, 1.0)
+    drop(bias, "cs", *cs, cs_track)
+    drop(bias, "cs", 13.0, -9, cs_track, low=3)
+    bias.hwire(4, "cs", cs_track, -2.0, 13.0)
+    bias.hwire(4, "GND", gnd_track, 0, 95, 1.0)
     for x in (20, 30, 40, 50):
-        bias.tap(x - 1, -33, 2, 2)
-        bias.stack("GND", x, -32, 1, 4)
+        bias.tap(x - 1, gnd_track - 1, 2, 2)
+        bias.stack("GND", x, gnd_track, 1, 4)
     ports = {"IBIAS": (4, 95, -13), "TSTH": (4, 95, 15.0), "ILNA": (4, 95, 9.0), "IMIX": (4, 95, 10.2),
-             "ILO": (4, 95, 11.4), "IIF": (4, 95, 12.6), "VCC": (4, 95, -1.3), "GND": (4, 95, -32)}
+             "ILO": (4, 95, 11.4), "IIF": (4, 95, 12.6), "VCC": (4, 95, -1.3), "GND": (4, 95, gnd_track)}
     return bias, ports
 
 
@@ -584,7 +606,9 @@ def draw_core():
     lna, lna_ports = draw_lna()
     mix, mix_ports = draw_mixer()
     bias, bias_ports = draw_bias()
-    offsets = {"lna": (0, 0), "mixer": (280, 107.9), "bias": (155, -88)}
+    low = lna_ports["IBL"][2]
+    offsets = {"lna": (0, 0), "mixer": (280, lna_ports["OUT"][2] - mix_ports["MIXIN"][2]),
+               "bias": (155, low - 26)}
     ports = {}
     for block, block_ports in ((lna, lna_ports), (mix, mix_ports), (bias, bias_ports)):
         dx, dy = offsets[block.cell.name]
@@ -595,7 +619,7 @@ def draw_core():
 
     # input DC block and coupling capacitor
     w, l = SIZE["xcin"]
-    rfin, rfb = core.cap(-70, 0, w, l, "RFIN", "RFB")
+    rfin, rfb = core.cap(-30 - w, 0, w, l, "RFIN", "RFB")
     w, l = SIZE["xcc"]
     x, y = at("lna", "OUT")
     lnaout, mixin = core.cap(x + 10, y - l / 2, w, l, "LNAOUT", "MIXIN", top_side=-1, bottom_side=1)
@@ -605,11 +629,11 @@ def draw_core():
     # bias currents to the LNA mirror and the mixer replica
     x, y = at("lna", "IBL")
     bx, by = at("bias", "ILNA")
-    core.vwire(3, "ilna", x, y, -66)
-    core.via(3, "ilna", x, -66)
-    core.hwire(4, "ilna", -66, x, 258)
-    core.via(3, "ilna", 258, -66)
-    core.vwire(3, "ilna", 258, -66, by)
+    core.vwire(3, "ilna", x, y, low - 4)
+    core.via(3, "ilna", x, low - 4)
+    core.hwire(4, "ilna", low - 4, x, 258)
+    core.via(3, "ilna", 258, low - 4)
+    core.vwire(3, "ilna", 258, low - 4, by)
     core.via(3, "ilna", 258, by)
     core.hwire(4, "ilna", by, bx, 258)
     bx, by = at("bias", "IMIX")
@@ -623,15 +647,16 @@ def draw_core():
     # monitor collectors of both blocks
     x, y = at("lna", "MONC")
     mx, my = at("mixer", "MONC")
-    core.vwire(3, "MONC", x, y, -70)
-    core.via(3, "MONC", x, -70)
-    core.hwire(4, "MONC", -70, x, 266)
-    core.via(3, "MONC", 266, -70)
-    core.vwire(3, "MONC", 266, -70, 190)
-    core.via(3, "MONC", 266, 190)
-    core.hwire(4, "MONC", 190, 266, mx)
-    core.via(3, "MONC", mx, 190)
-    core.vwire(3, "MONC", mx, my, 190)
+    core.vwire(3, "MONC", x, y, low - 8)
+    core.via(3, "MONC", x, low - 8)
+    core.hwire(4, "MONC", low - 8, x, 266)
+    core.via(3, "MONC", 266, low - 8)
+    core.vwire(3, "MONC", 266, low - 8, my + 6)
+    core.via(3, "MONC", 266, my + 6)
+    core.hwire(4, "MONC", my + 6, 266, mx)
+    core.via(3, "MONC", mx, my + 6)
+    core.vwire(3, "MONC", mx, my, my + 6)
+    monc = (mx, my + 6)
 
     # supply and ground
     x, y = at("lna", "VCC")
@@ -660,7 +685,7 @@ def draw_core():
     labels = {"RFIN": (4, *rfin), "RFB": (4, *rfb), "LNAB": ports["lna", "B"], "LNAE": ports["lna", "E"],
               "LNAOUT": (4, *lnaout), "MIXIN": (4, *mixin), "TAIL": ports["mixer", "TAIL"],
               "LOP": ports["mixer", "LOP"], "LON": ports["mixer", "LON"], "IFP": ports["mixer", "IFP"],
-              "IFN": ports["mixer", "IFN"], "MONC": (3, at("mixer", "MONC")[0], 190),
+              "IFN": ports["mixer", "IFN"], "MONC": (3, *monc),
               "IBIAS": ports["bias", "IBIAS"], "TSTH": ports["bias", "TSTH"], "ILO": ports["bias", "ILO"],
               "IIF": ports["bias", "IIF"], "VCC": (4, 220, at("lna", "VCC")[1]), "GND": (1, 268, by)}
     for net, (level, x, y) in labels.items():
