@@ -1,11 +1,27 @@
 # akebi-rxfront
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+CORE_GDS := build/core.gds
 
 DEPS := numpy scipy scikit-rf pytest klayout
 
-.PHONY: all deps netlists check-generated pytest signoff test typical pending constants rules
+.PHONY: help all deps netlists layout rules check-generated pytest signoff test typical pending \
+	constants crossings twotone-slope plots
+
+help:
+	@echo "make test           what CI runs: packages, generated files, pytest, signoff on every configuration, pending list"
+	@echo "make typical        the whole chain at typical: gain (conv), NF (noise), S11 (s11)"
+	@echo "make netlists       regenerate circuits/tm_decode.sp and the HBT probe lists"
+	@echo "make layout         draw the core into $(CORE_GDS)"
+	@echo "make rules          LU.b and wide-metal spacing margins of the drawn core"
+	@echo "make signoff        signoff run on every configuration, then the bench times"
+	@echo "make pending        print signoff/pending"
+	@echo "make constants      re-freeze the test-mode constants from the typical corner"
+	@echo "make crossings      each block's shortest bench at the crossings, into doc/crossings.rst (outside CI)"
+	@echo "make twotone-slope  IM3 slope over a 10 dB step at tt and ff_cold (outside CI)"
+	@echo "make plots          the core's layout picture, doc/core_layout.png"
 
 all: netlists
 
@@ -16,6 +32,13 @@ netlists:
 	$(PYTHON) scripts/gen_tm_decode.py
 	$(PYTHON) scripts/gen_probes.py
 
+layout:
+	mkdir -p build
+	$(KLAYOUT_PYTHON) scripts/draw_core.py $(CORE_GDS)
+
+rules: layout
+	$(PYTHON) scripts/layout_rules.py $(CORE_GDS) --cell core
+
 # generated files must match their generators
 check-generated: netlists
 	git diff --exit-code -- circuits/tm_decode.sp benches/probes
@@ -23,7 +46,7 @@ check-generated: netlists
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -34,18 +57,21 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: deps check-generated pytest signoff pending
+test: deps check-generated pytest rules signoff pending
 
-# the whole chain at typical: gain, NF and S11
-typical: deps
+typical: deps layout
 	signoff sim signoff/rxfront.toml conv --corner tt
 	signoff sim signoff/rxfront.toml noise --corner tt
 	signoff sim signoff/rxfront.toml s11 --corner tt
 
-# re-freeze the test-mode constants from the typical corner
-constants:
+constants: layout
 	$(PYTHON) scripts/freeze_testmode_constants.py
 
-# LU.b and wide-metal spacing margins of the drawn core
-rules: layout
-	$(PYTHON) scripts/layout_rules.py build/gds/core.gds --cell core
+crossings: layout
+	$(PYTHON) scripts/run_crossings.py
+
+twotone-slope: layout
+	$(PYTHON) scripts/twotone_slope.py
+
+plots: layout
+	$(KLAYOUT_PYTHON) scripts/plot_core_layout.py $(CORE_GDS) doc/core_layout.png

@@ -130,6 +130,16 @@ def lu_b(layout, cell):
     return (round(LU_B_UM / dbu) - high) * dbu, note
 
 
+def beside(wide, pair):
+    """True where either edge of a space pair lies on a wide line."""
+    for edge in (pair.first, pair.second):
+        middle = edge.bbox().center()
+        probe = db.Region(db.Box(middle.x - 1, middle.y - 1, middle.x + 1, middle.y + 1))
+        if not wide.interacting(probe).is_empty():
+            return True
+    return False
+
+
 def wide_spacing(layout, cell):
     dbu = layout.dbu
     worst = None
@@ -144,11 +154,15 @@ def wide_spacing(layout, cell):
         if wide.is_empty():
             continue
 
-        # min_projection is inclusive, so 1 nm is added to get "a run above"
-        pairs = metal.separation_check(
-            wide, round((space + SEARCH_UM) / dbu), False, db.Metrics.Projection,
+        # min_projection is inclusive, so 1 nm is added to get "a run above". Every
+        # space of the layer is taken and kept where one side is a wide line's edge,
+        # because a separation check of the wide lines against the layer that holds
+        # them finds nothing between two wide lines.
+        pairs = metal.space_check(
+            round((space + SEARCH_UM) / dbu), False, db.Metrics.Projection,
             None, round(run / dbu) + 1, None)
-        for pair in pairs.each():
+        pairs = [pair for pair in pairs.each() if beside(wide, pair)]
+        for pair in pairs:
             margin = (pair.distance() - round(space / dbu)) * dbu
             if worst is None or margin < worst[0]:
                 spot = pair.bbox().center().to_dtype(dbu)

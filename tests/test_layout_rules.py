@@ -93,6 +93,13 @@ def test_metal2_at_required_space(tmp_path, space, margin, code):
     assert result.returncode == code
 
 
+@pytest.mark.parametrize("space, margin", [(0.24, 0.0), (0.23, -0.01)])
+def test_two_wide_lines(tmp_path, space, margin):
+    gds = write_gds(tmp_path / "wide.gds", BASE + pair(METAL2, space, narrow=1.0))
+    result, values = run(gds)
+    assert values["wide_spacing_margin_um"] == pytest.approx(margin, abs=1e-6)
+
+
 @pytest.mark.parametrize("wide, margin", [(0.31, -0.04), (0.3, 0.5)])
 def test_metal1_width_threshold(tmp_path, wide, margin):
     gds = write_gds(tmp_path / "m1.gds", BASE + pair(METAL1, 0.18, wide=wide))
