@@ -24,17 +24,32 @@ csrc rfl rfin {csrc}
 rdc rfin 0 1g noisy=0
 .param lsrc = 1f
 
+* lone Q1 unit for the small-signal record, base grounded
+xq1unit cunit 0 eunit 0 npn13G2 Nx=10
+vunit cunit 0 dc 0.7
+iunit eunit eneg dc 100u
+veneg eneg 0 dc -3
+
 .control
 set num_threads=1
 op
-* Q1 small-signal parameters, 32 identical devices
-let q1_gm = 32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[gm]
-let q1_rpi = 1/(32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[gpi])
-let q1_rb = 1/(32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[gx])
-let q1_cpi = 32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[cbe]
-let q1_cmu = 32*(@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[cbc]+@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[cbcp])
+* Q1 small-signal parameters
+* The extracted core merges Q1's 32 devices into one unnamed device, so the record
+* comes from a lone Nx=10 unit biased at a 32nd of Q1's emitter current (read across
+* L_e's series resistance) and at Q1's collector-base voltage.
+let q1_ie = v(xdut.xpath.lnae)/@r.xdut.xpath.xle.r1[resistance]
+let q1_vcb = v(xdut.xpath.xcore.xlna_mid) - v(xdut.xpath.lnab)
+let unit_ie = q1_ie/32
+alter iunit dc = $&unit_ie
+alter vunit dc = $&q1_vcb
+op
+let q1_gm = 32*@q.xq1unit.qnpn13g2[gm]
+let q1_rpi = 1/(32*@q.xq1unit.qnpn13g2[gpi])
+let q1_rb = 1/(32*@q.xq1unit.qnpn13g2[gx])
+let q1_cpi = 32*@q.xq1unit.qnpn13g2[cbe]
+let q1_cmu = 32*(@q.xq1unit.qnpn13g2[cbc]+@q.xq1unit.qnpn13g2[cbcp])
 let q1_ft = q1_gm/(2*pi*(q1_cpi+q1_cmu))
-let q1_ic = 32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[ic]
+let q1_ic = 32*@q.xq1unit.qnpn13g2[ic]
 let q1_ic_ma = 1e3*q1_ic
 echo "q1_ic_ma = $&q1_ic_ma"
 let q1_gm_ms = 1e3*q1_gm

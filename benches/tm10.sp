@@ -22,8 +22,9 @@ vforce atest 0 1.2
 .control
 set num_threads=1
 op
-let i_lna = 32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[ic]
-let i_mix = @q.xdut.xpath.xcore.xmix.xqa.qnpn13g2[ic] + @q.xdut.xpath.xcore.xmix.xqb.qnpn13g2[ic]
+* LNA and mixer currents from the drops across L_e and L_T, which sit outside the core
+let i_lna = v(xdut.xpath.lnae)/@r.xdut.xpath.xle.r1[resistance]
+let i_mix = v(xdut.xpath.tail)/@r.xdut.xpath.xlt.r1[resistance]
 let i_mon = -i(vforce)
 let monitor_error_pct = 100*(i_mon/((i_lna + i_mix)/20) - 1)
 let i_mon_ua = 1e6*i_mon
@@ -36,7 +37,7 @@ set i_lna_mon = "$&i_lna"
 alterparam tm1_level = 0
 reset
 op
-let i_lna_normal = 32*@q.xdut.xpath.xcore.xlna.xq1_1.qnpn13g2[ic]
+let i_lna_normal = v(xdut.xpath.lnae)/@r.xdut.xpath.xle.r1[resistance]
 let i_atest_normal_ua = 1e6*abs(i(vforce))
 let bias_shift_pct = 100*($i_lna_mon/i_lna_normal - 1)
 echo "i_mon_ua = $i_mon_ua"

@@ -25,7 +25,7 @@ vtm1 tm1 0 0
 iinj xdut.xpath.ifin xdut.xpath.ifip dc 0 ac 0
 
 .save v(ifp) v(ifn) v(xdut.mixin) v(xdut.lodp) v(xdut.lodn) v(atest)
-+ v(xdut.xpath.xcore.xmix.ea) v(xdut.xpath.xcore.xmix.eb) v(xdut.xpath.ifip) v(xdut.xpath.ifin)
++ v(xdut.xpath.xcore.xmix_ea) v(xdut.xpath.xcore.xmix_eb) v(xdut.xpath.ifip) v(xdut.xpath.ifin)
 
 .control
 set num_threads=1
@@ -34,6 +34,7 @@ set wr_singlescale
 shell rm -f factors_ac.txt
 
 * TM=01 small-signal responses, quad held
+* ea and eb are named as in the extracted core (the schematic calls them xmix.ea, xmix.eb).
 * The transconductor current is the differential emitter voltage over R_E, and R_E
 * drops out of the 2.45 GHz against 10 MHz ratio. We take the emitter current rather
 * than the collector current so that the pair's own base current is counted here,
@@ -44,7 +45,7 @@ foreach f 10e6 250e6 2.45e9
   ac lin 1 $f $f
   let mixin = v(xdut.mixin)
   let ifout = v(ifp) - v(ifn)
-  let emit = v(xdut.xpath.xcore.xmix.ea) - v(xdut.xpath.xcore.xmix.eb)
+  let emit = v(xdut.xpath.xcore.xmix_ea) - v(xdut.xpath.xcore.xmix_eb)
   let quad = v(xdut.xpath.ifip) - v(xdut.xpath.ifin)
   foreach name mixin ifout emit quad
     let part = real($name)

@@ -44,8 +44,8 @@ xq2_4 OUT vb2 mid GND npn13G2 Nx=10
 * load and supply filter
 * R_L is half rsil: its +3100 ppm/K offsets the fall of Q1's g_m with temperature
 * at a fixed bias current, while the rppd half keeps the process spread down.
-xrl vccl rlmid GND rppd w=10u l=1.847u b=0  $ 55 ohm rppd half of R_L
-xrls rlmid OUT GND rsil w=6u l=45.9u b=0    $ 55 ohm rsil half of R_L
+xrl vccl rlmid GND rppd w=10u l=2.04u b=0   $ 60 ohm rppd half of R_L
+xrls rlmid OUT GND rsil w=6u l=50.22u b=0   $ 60 ohm rsil half of R_L
 xrf VCC vccl GND rppd w=20u l=1.27u b=0    $ 20 ohm, with 3 pF a corner near 2.6 GHz
 xcf vccl GND cap_cmim w=45u l=45u          $ 3 pF
 

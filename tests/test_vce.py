@@ -70,3 +70,14 @@ def test_record_run(cases, tmp_path):
     assert device == "xdut.xq2"
     assert value == pytest.approx(1.5)
     assert (tmp_path / "peaks.csv").read_text().splitlines()[1:] == ["xdut.xq1,1.2000", "xdut.xq2,1.5000"]
+
+
+def test_alternative_node_names():
+    t = np.array([0.0, 1.0])
+    waves = {"time": t, "xdut.xcore.xlna_mid": np.array([1.0, 1.4])}
+    value = vce.node_voltage(waves, "xdut.xcore.xlna.mid|xdut.xcore.xlna_mid")
+    assert value[1] == pytest.approx(1.4)
+    waves["xdut.xcore.xlna.mid"] = np.array([2.0, 2.0])
+    assert vce.node_voltage(waves, "xdut.xcore.xlna.mid|xdut.xcore.xlna_mid")[1] == pytest.approx(2.0)
+    with pytest.raises(ValueError, match="not saved"):
+        vce.node_voltage(waves, "xdut.a|xdut.b")

@@ -23,11 +23,13 @@ def load_hbt_table(path):
 
 
 def node_voltage(waveforms, node):
+    """Waveform of a node, given as one name or as alternatives joined by '|'."""
     if node == "0":
         return 0.0
-    if node not in waveforms:
-        raise ValueError(f"node {node} was not saved")
-    return waveforms[node]
+    for name in node.split("|"):
+        if name in waveforms:
+            return waveforms[name]
+    raise ValueError(f"node {node} was not saved")
 
 
 def vce_peaks(hbts, waveforms, start=None):
