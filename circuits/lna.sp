@@ -50,12 +50,14 @@ xrf VCC vccl GND rppd w=20u l=1.27u b=0    $ 20 ohm, with 3 pF a corner near 2.6
 xcf vccl GND cap_cmim w=45u l=45u          $ 3 pF
 
 * cascode base on a midpoint tap
-* The string puts vb2 at VCC/2 + V_D, so the Q1/Q2 midpoint stays near VCC/2 in
+* The string puts vb2 near VCC/2 + V_D, so the Q1/Q2 midpoint stays near VCC/2 in
 * every mode, also with only the TM=01 trickle in the pair (no leakage-defined V_CE).
-xra VCC vb2 GND rppd w=1u l=9.35u b=0      $ 2.5 kohm, 0.2 mA in the string
+* The legs are 10% apart, which sets the tap about 65 mV lower: with the trickle
+* alone Q2's V_BE is small and Q1 reached 1.46 V at ff_hot with equal legs.
+xra VCC vb2 GND rppd w=1u l=10.37u b=0     $ 2.75 kohm, 0.2 mA in the string
 xd1 vb2 vb2 tap1 GND npn13G2 Nx=1          $ one emitter at 0.2 mA tracks Q2's V_BE
 xd2 tap1 tap1 tap2 GND npn13G2 Nx=1        $ second V_D, so the tap sits V_D above VCC/2
-xrb tap2 GND GND rppd w=1u l=9.35u b=0     $ equal to xra
+xrb tap2 GND GND rppd w=1u l=8.435u b=0    $ 2.25 kohm
 xcb2 vb2 GND cap_cmim w=51u l=51u          $ 4 pF, an RF ground at 16 ohm that settles in 5 ns
 
 * bias mirror

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # sizes in um: resistors (w, total l), capacitors (w, l), hv PMOS (total w, l, fingers)
 SIZE = {
     "xcin": (40.8, 40.8), "xcc": (31.6, 31.6),
-    "xrl": (10, 2.04), "xrls": (6, 50.22), "xrf": (20, 1.27), "xcf": (45, 45), "xra": (1, 9.35), "xrb": (1, 9.35),
+    "xrl": (10, 2.04), "xrls": (6, 50.22), "xrf": (20, 1.27), "xcf": (45, 45), "xra": (1, 10.37), "xrb": (1, 8.435),
     "xcb2": (51, 51), "xrem": (2, 6.63), "xremon": (2, 6.63), "xrm": (0.5, 192), "xrmon": (0.5, 192),
     "xrbf": (1, 18.96), "xcm": (36, 36),
     "xrea": (4, 44.54), "xreb": (4, 44.54), "xct": (23, 23), "xrr": (0.5, 96), "xrer": (2, 7.09),
