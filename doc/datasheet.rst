@@ -5,16 +5,20 @@ akebi-rxfront converts a 2.4 to 2.5 GHz signal to a 200 to 300 MHz differential 
 with a 2.2 GHz LO. The LNA is an inductively degenerated npn13G2 cascode whose 320
 emitters at 3.6 mA put the optimum source resistance near 50 ohm at RFIN, so one
 network gives the noise match and the power match. L_b (4.4 nH) and L_e (0.9 nH)
-are lumped inductors of Q = 10 outside the core. The mixer is a Gilbert cell with
-70 ohm rsil emitter degeneration, 360 ohm rsil loads and 0.15 pF IF capacitors,
-its transconductor driven single-ended with the other base bypassed and the shared
-emitter node returned through L_T (5 nH, resonated at 2.45 GHz). A two-stage CML
-limiter drives the quad, and its output common mode tracks R_D I_0 so that the
-transconductor's V_CE stays under 1.5 V at every corner.
+are lumped inductors of Q = 10 outside the core. R_L is 120 ohm, half rppd and half
+rsil, so its temperature coefficient offsets the fall of Q1's g_m as it warms. The
+mixer is a Gilbert cell with 80 ohm rsil emitter degeneration, 400 ohm rsil loads
+and 0.15 pF IF capacitors, its transconductor driven single-ended with the other
+base bypassed and the shared emitter node returned through L_T (5 nH, resonated at
+2.45 GHz). The bench current across an rppd replica sets I_0 (R_E + 2 R_LT), so I_0
+tracks 1/R_E and I_0 R_E stays near 100 mV over temperature. A two-stage CML limiter
+drives the quad, and its output common mode sits an rppd drop below VCC that follows
+R_D I_0, so the transconductor's V_CE stays under 1.5 V at every corner. The IF
+followers run at 3 mA a side.
 
-Every figure here is from ``signoff run signoff/rxfront.toml`` at commit 334b6f9,
-on the schematic with estimated wire loads. The figures of every corner are in
-*Results over the corners*.
+The LNA, mixer and bias are drawn as one cell, the core, and every figure here is
+from ``signoff run signoff/rxfront.toml`` at commit cd1e4fb with that core extracted
+from its layout. The figures of every corner are in *Results over the corners*.
 
 Operating modes
 ---------------
@@ -44,18 +48,19 @@ mixer input to the IF load) is then predicted as
    G_c = G_s + 20 log10(2/pi) + k_lo + k_par + k_if + k_in - k_tg   (all in dB)
 
 with the constants below, the same at every corner. Read also the DC difference
-between IFP and IFN and reject a part above 150 mV. A good part stays under 27 mV
-(eight mismatch samples at tt), while a part with the bypassed transconductor side open reads 306 to 582 mV over
-the corners (the planted fault, ``signoff run --only faults`` at commit 97da550) and would otherwise pass the
-gain screen, because L_T shorts the shared emitter node at 10 MHz.
+between IFP and IFN and reject a part above 150 mV. A good part stays under 16 mV
+(eight mismatch samples at tt), while a part with the bypassed transconductor side
+open reads 453 to 611 mV over the corners (the planted fault, in the same run) and
+would otherwise pass the gain screen, because L_T shorts the shared emitter node at
+10 MHz.
 
 ==============================================================  =======  =========
 Constant                                                        Name     Value
 ==============================================================  =======  =========
 LO-transition factor                                            k_lo     -0.011 dB
-Parasitic-capacitance factor at the quad                        k_par    -0.003 dB
-IF response at 250 MHz against 10 MHz                           k_if     -0.096 dB
-Input network response at 2.45 GHz against 10 MHz              k_in     +1.034 dB
+Parasitic-capacitance factor at the quad                        k_par    -0.013 dB
+IF response at 250 MHz against 10 MHz                           k_if     -0.128 dB
+Input network response at 2.45 GHz against 10 MHz              k_in     +1.031 dB
 TG path from the ATEST source EMF to the mixer input at 10 MHz  k_tg     -0.330 dB
 ==============================================================  =======  =========
 
@@ -66,17 +71,16 @@ held. The parasitic factor is the quad's collector current over the transconduct
 emitter current, at 2.45 GHz against 10 MHz. We find the collector current by
 driving a test current across the IF nodes, and the same test current gives the IF
 response from the quad collectors to the IF output. Every factor is simulated, so the
-prediction error is a true residual at tt too. It stays within 0.25 dB over the
-corners and within 0.34 dB over eight mismatch samples at each corner (testmode
-bench). The largest error is at ss_cold, where the input network's rise from 10 MHz
-to 2.45 GHz is 0.20 dB below the tt constant.
+prediction error is a true residual at tt too. It is 0.12 dB at tt, 0.36 dB at
+worst (ss_bcs_hot), and 0.20 dB at worst over eight mismatch samples at tt (testmode
+bench). At ss_bcs_hot the input network's rise from 10 MHz to 2.45 GHz is 0.27 dB
+above the tt constant and the TG path 0.19 dB below it.
 
-Bias monitor (TM=10). Force ATEST to 1.2 V and read the current, 301 uA at tt, which
-is (I_LNA + I_MIX)/20 within 6.2% at every corner (tm10 bench).
+Bias monitor (TM=10). Force ATEST to 1.2 V and read the current, 297 uA at tt, which
+is (I_LNA + I_MIX)/20 within 4.9% at every corner (tm10 bench, 269 to 334 uA).
 
-Limits of this first cut
-------------------------
+Not built yet
+-------------
 
-The IIP3 model, the logic bench, the logic's stock flow and every layout are not
-built yet, and the rows that ask for the extracted core are met on the schematic
-only. signoff/pending lists each of them.
+The IIP3 model and its agreement row, the logic bench and the logic's stock flow are
+not built yet. signoff/pending lists each of them.

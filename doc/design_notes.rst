@@ -192,3 +192,54 @@ With reltol=1e-5 in place of 1e-4 the IIP3 read at -50 dBm moved by 1.1 dB (tt)
 and the slope rose to 2.59 and 2.88 dB/dB at the two LO levels, while the reading
 at -40 dBm moved by 0.4 dB or less. The CI figure at -40 dBm and reltol=1e-4 is
 therefore pessimistic by up to 0.4 dB, and the bench keeps it.
+
+Gain lost in the extracted core
+-------------------------------
+With the core extracted, the conv bench read 19.56 dB at tt against 20.15 dB on the
+schematic, and 16.62 dB at ss devices with bcs passives at 85 C (16.32 dB at worst
+over eight mismatch samples). Most of it is wiring across Q1: the base, emitter and
+collector tracks of the 8 by 5 array ran 0.7 um apart on Metal4 and added 155 fF
+from base to emitter and 151 fF from emitter to the midpoint. Narrowing the tracks
+to 1.0, 0.8 and 1.0 um (1.1 um apart) took the base-emitter part to 127 fF, and R_L
+went from 110 to 120 ohm (60 ohm of each material) for the level. That crossing
+then read 17.16 dB, and 16.80 dB at worst over the mismatch samples
+(``signoff sim signoff/rxfront.toml conv --corner ss_bcs_hot``).
+
+Probes on the extracted core
+----------------------------
+The extracted core is flat. Its inner nets are named with underscores
+(xlna_mid for xlna.mid), and Q1's 32 devices, the cascode and the mirror units are
+merged into unnamed devices, so ``@q...xq1_1`` fails. The HBT probe lists now carry
+both names of every node inside the core and the V_CE script takes whichever was
+saved. The LNA and mixer currents of the tm10 bench are read across the series
+resistance of L_e and L_T, which stay outside the core. The s11 bench records Q1's
+small-signal parameters from a lone Nx=10 unit biased at a 32nd of Q1's emitter
+current and at Q1's collector-base voltage. The side-B fault now patches the drawing
+as well as the schematic, because a schematic patch alone broke LVS and left no
+inner net to probe.
+
+Noise operating point at ff_cold
+--------------------------------
+The static-LO decks of the noise bench found no operating point at ff_cold with the
+0 dBm LO's common mode (gmin and source stepping both failed on the whole chain).
+A 1e12 ohm shunt at every node (``.options rshunt``) lets it converge, and the
+result at ff_cold with the -10 dBm LO, which converged before, did not move
+(2.5071 dB both ways).
+
+Q1's V_CE in TM=01
+------------------
+With only the TM=01 trickle in the pair, Q2's V_BE is small, so the midpoint sat
+near VCC/2 + V_D - V_BE2 and Q1 reached 1.461 V at ff_hot. The cascode string's
+legs are now 2.75 and 2.25 kohm, which puts the tap about 65 mV lower. Q1 then
+reads 1.406 V there, and the largest V_CE in normal mode is 1.402 V (the
+transconductor at ff_hot).
+
+Wide-metal spacing between two wide lines
+-----------------------------------------
+The first version of the rule script measured the space from the wide lines to the
+layer that holds them with KLayout's separation check, which found nothing between
+two wide lines, so the drawn core gave no figure at all. The script now takes every
+space of the layer and keeps the pairs where one side is a wide line's edge. A
+known-answer test with two wide lines was added. On the core the smallest margin is
+0.16 um (Metal4, 0.40 um beside a line wider than 0.39 um) and LU.b has 17.9 um to
+spare (``make rules``).

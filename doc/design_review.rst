@@ -4,11 +4,14 @@ Design review
 The plan was reviewed before the first cut, by reading and hand calculation
 only. Each finding below has its failing case, severity, the fix now in the
 circuit and the test or run that covers it. The second part holds two cases from
-a later reading of the plan. Where a covering run is not done yet, the table says
-so. "Results" names the generated document *Results over the corners*, which
-holds the figures of ``signoff run signoff/rxfront.toml`` at commit 334b6f9. The
-figures in the table come from that run too, except the conv timing, which is from
-``signoff sim signoff/rxfront.toml conv --corner tt``.
+a later reading of the plan, and the third the findings of the review after the
+first cut. Where a covering run is not done yet, the table says so. "Results"
+names the generated document *Results over the corners*, which holds the figures
+of ``signoff run signoff/rxfront.toml`` at commit cd1e4fb, with the core extracted
+from its layout. The figures of the first two tables come from the first cut's
+run at commit 334b6f9 where they say so, and the conv timing from
+``signoff sim signoff/rxfront.toml conv --corner tt``. "Crossings" names the
+generated document of that name.
 
 Findings of the first review
 ----------------------------
@@ -50,7 +53,7 @@ Findings of the first review
    * - DR-6
      - Mixed resistor materials move the mixer gain by -2.1/+1.5 dB over the corners.
      - moderate
-     - R_E and its replica are rsil like R_D. R_L is rppd.
+     - R_E is rsil like R_D. R_L was rppd on the first cut and is now half rppd and half rsil (see RV-4).
      - Row gain at every corner, run. The gain by stage at every corner is not tabulated yet.
    * - DR-7
      - LNA sizing and its share of compression were set at typical only.
@@ -61,7 +64,7 @@ Findings of the first review
      - Cascade IIP3 is set by the transconductor, 2.5 to 4 dB above the -15 dBm limit.
      - moderate
      - The transconductor is taken as the limit and tracked.
-     - Row iip3 (model) is not built yet and stands in the pending list. The long two-tone transistor run is not done.
+     - Row iip3 (model) is not built yet and stands in the pending list. The two-tone transistor run is now the twotone bench (see RV-1).
    * - DR-9
      - A long supply ramp with RF running costs about ten conv runs at each corner.
      - moderate
@@ -88,5 +91,67 @@ Cases from the second review
    * - SR-2
      - DRC, LVS and extraction planned for the three leaf cells alone would pass a core whose wiring swaps the LNA and mixer bias lines or breaks a spacing rule between cells.
      - serious
-     - The core is to be drawn as one cell holding lna, mixer and bias with the wiring between them, checked by Magic and netgen as one cell, and its extracted netlist is the one the extracted-core rows simulate.
-     - Not built yet. The core stands in the pending list with this rule.
+     - The core is drawn as one cell holding lna, mixer and bias with the wiring between them, checked by Magic and netgen as one cell, and its extracted netlist is the one every rxfront row simulates.
+     - signoff/core.toml (DRC, LVS, extraction and its S11 row), run. The planted layout fault core_quad_collectors_crossed is caught by LVS.
+
+Findings after the first cut
+----------------------------
+
+The first cut's rows were all met on the schematic. Its review ran a two-tone
+transient and the crossings, and read the revised plan by hand. Figures below
+are on the extracted core from the run of Results unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - Cascade IIP3 of -16.3 dBm at tt and -19.6 dBm at ff_cold on the transistors, against -15 dBm. The 0.8 mA IF followers cost about 6 dB and the transconductor's I_0 R_E fell with rsil at cold.
+     - serious
+     - Followers at 3 mA a side, and a transconductor bias that makes I_0 track 1/R_E with I_0 R_E of 100 mV at tt (see *Design notes*).
+     - Row iip3_transistors (twotone bench, -40 dBm a tone) at every corner and both LO levels, run: -9.77 dBm at worst (ss_cold). The 3 dB/dB slope check is recorded in *Design notes* (schematic, before extraction) and reads under 3 because of a numerical floor at -50 dBm. The model's row iip3 is not built yet.
+   * - RV-2
+     - The test-mode parasitic factor was a fitted remainder, so the tt prediction error was zero by construction.
+     - serious
+     - The parasitic factor is simulated on its own (quad collector current over transconductor emitter current, 2.45 GHz against 10 MHz, quad held), and all five constants are frozen from tt.
+     - Rows tm_error and tm_error_mismatch, run: 0.12 dB at tt and 0.36 dB at worst (ss_bcs_hot), 0.20 dB at worst over eight mismatch samples. Factor table in Results.
+   * - RV-3
+     - Follower V_CE above 1.5 V at cold with wcs passives once R_D I_0 is held.
+     - serious
+     - A 42 ohm collector feed drops 0.25 V at the followers' 6 mA.
+     - Row vce at every corner and both LO levels, run: followers 1.35 V at worst (ss_cold), and 1.40 V for any HBT. The crossing with ff devices and wcs passives at -40 C is in Crossings.
+   * - RV-4
+     - Gain of 15.77 dB at ss devices, bcs passives, 85 C, 2.375 V on the first cut.
+     - serious
+     - R_L is 60 ohm rppd in series with 60 ohm rsil, whose temperature coefficient offsets the fall of Q1's g_m with temperature. The crossing is a corner of rxfront.toml (ss_bcs_hot), where every row now runs.
+     - Rows gain (17.12 dB), function (17.09 dB) and gain_mismatch at ss_bcs_hot, run. Eight mismatch samples at that crossing read 16.80 dB at worst (``signoff sim`` on the extracted core, before the cascode tap change, which does not touch the signal path).
+   * - RV-5
+     - The IIP3 budget did not close at ff_cold with 2 mA followers, and a -30 dBm two-tone reading is pulled down by fifth-order terms.
+     - moderate
+     - Followers at 3 mA, and the twotone bench at -40 dBm a tone.
+     - Row iip3_transistors at every corner, run: -9.71 dBm at ff_cold.
+   * - RV-6
+     - The tracking bias holds over temperature only, and L_T's series resistance was outside the replica.
+     - moderate
+     - The bench current across an rppd replica resistor of 10 (R_E + 2 R_LT) sets the transconductor's base voltage through a V_BE-matched device with a 10:1 base feed, so L_T's loss and the base-feed drop are both held. Every headroom, gain and linearity figure is taken at the process corners and crossings.
+     - Rows vce, gain and iip3_transistors at every corner, run. Crossings.
+   * - RV-7
+     - Two mirror devices set Q1's 3.6 mA with a sigma of several percent.
+     - moderate
+     - The mirror reference is four Nx=4 units spread through Q1's 8 by 5 array, with the four monitor units at its centre.
+     - Rows gain_mismatch (19.78 dB at worst) and s11_mismatch (-17.54 dB at worst), eight fixed-seed samples at tt, run.
+   * - RV-8
+     - Largest V_CE 1.481 V and compression 0.77 dB at ff_cold on the first cut.
+     - moderate
+     - The fixes above, and the cascode tap 65 mV lower, which took Q1 in TM=01 at ff_hot from 1.461 to 1.406 V.
+     - Rows vce (1.402 V at worst), vce_testmode (1.406 V) and compression (0.19 dB), run on the extracted core. V_CE tables in Results.
+   * - RV-9
+     - The core's layout path through the kit's PCells, DRC, LVS and extraction was untried.
+     - resolved by trial
+     - scripts/draw_core.py draws the core from the kit's PCells with klayout.db.
+     - signoff/core.toml, run: DRC clean, LVS match, extraction, and S11 on the extracted core at every corner.

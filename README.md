@@ -19,25 +19,38 @@ and predicts its conversion gain, or reads the bias currents.
                 GND      bias <-- IBIAS        TM[1:0] --> tm_decode (VDDD) --> level shifters (VCC)
 ```
 
-## Results at typical
+## Results
 
-From `signoff run signoff/rxfront.toml` at commit 334b6f9, schematic with estimated
-wire loads, tt, 2.5 V, 27 C. *Results over the corners* has
-every corner.
+From `signoff run signoff/rxfront.toml` at commit cd1e4fb. Every bench instantiates the
+core (LNA, mixer and bias) extracted from its layout, with the limiter, IF buffer, test
+mode and inductors as schematics; *Results over the corners* has every corner and
+netlist. Typical is tt, 2.5 V, 27 C. Worst is over the five corners of the
+specification and the project's ss_bcs_hot corner (ss devices, bcs passives, 85 C,
+2.375 V), at both LO levels.
 
-| Figure | Bench | Value | Limit |
-|---|---|---|---|
-| Conversion gain, -46 dBm, LO -10 dBm | conv | 19.1 dB | at least 16 dB |
-| Gain from a supply ramp through the mode logic | chain | 18.8 dB | at least 16 dB |
-| Compression at -26 dBm | conv | 0.32 dB | at most 1 dB |
-| DSB noise figure (swept-DC-LO estimate from .noise) | noise | 3.01 dB | at most 5.5 dB, stretch 4.0 dB |
-| S11, worst over 2.4 to 2.5 GHz | s11 | -24.1 dB | at most -7 dB, stretch -10 dB |
-| Largest HBT V_CE, normal mode at -26 dBm | conv | 1.28 V | at most 1.5 V |
-| Largest HBT V_CE, TM=01 | testmode | 1.37 V | at most 1.5 V |
-| Test-mode prediction error | testmode | 0.21 dB | at most 1.0 dB |
-| Supply power, VCC and VDDD | power | 27.5 mW | at most 46 mW |
-| Least Edwards-Sinsky mu, 0.1 to 20 GHz | stability | 1.62 | at least 1 |
-| LNA optimum source resistance at RFIN | s11 | 61 ohm | recorded |
+| Figure | Bench | Typical | Worst | Limit |
+|---|---|---|---|---|
+| Conversion gain, -46 dBm | conv | 20.1 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
+| Gain from a supply ramp through the mode logic | chain | 19.8 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
+| Compression at -26 dBm | conv | 0.15 dB | 0.19 dB (ff_cold) | at most 1 dB |
+| Cascade IIP3, two tones at -40 dBm a tone | twotone | -9.0 dBm | -9.8 dBm (ss_cold) | at least -15 dBm |
+| DSB noise figure (swept-DC-LO estimate from .noise) | noise | 3.11 dB | 4.44 dB (ss_bcs_hot) | at most 5.5 dB, stretch 4.0 dB at typical |
+| S11, worst over 2.4 to 2.5 GHz | s11 | -18.6 dB | -12.1 dB (ss_hot) | at most -7 dB, stretch -10 dB at typical |
+| Largest HBT V_CE, normal mode at -26 dBm | conv | 1.28 V | 1.40 V (ff_hot) | at most 1.5 V |
+| Largest HBT V_CE, TM=01 | testmode | 1.32 V | 1.41 V (ff_hot) | at most 1.5 V |
+| Test-mode prediction error | testmode | 0.12 dB | 0.36 dB (ss_bcs_hot) | at most 1.0 dB |
+| Supply power, VCC and VDDD | power | 38.5 mW | | at most 46 mW at typical |
+| Least Edwards-Sinsky mu, 0.1 to 20 GHz | stability | 1.33 | 1.26 (ss_hot) | at least 1 |
+| Gain over eight mismatch samples at tt | conv | | 19.8 dB | at least 16 dB |
+| LNA optimum source resistance at RFIN | s11 | 57 ohm | 48 to 67 ohm | recorded |
+
+The drawn core passes `signoff run signoff/core.toml` (DRC clean, LVS match, S11 on the
+extracted core at every corner). It measures 514 by 307 um. `make rules` measures two of
+the kit's rules on it as margins: LU.b with 17.9 um to spare and the space beside wide
+metal with 0.16 um to spare. The crossings of the specification's ranges, run once
+outside CI, are in *Crossings*.
+
+![Drawn core](doc/core_layout.png)
 
 ## Pins
 
@@ -55,26 +68,29 @@ every corner.
 
 ## Getting started
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys and the
-`signoff` command, which is the project's sign-off. Its last line is the verdict, and
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, Magic, netgen,
+KLayout's Python module and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
 stands in signoff/pending.
 
 ```
-make typical    # Python packages, then the whole chain at typical: gain (conv), NF (noise), S11 (s11)
-make test       # Python packages, generated files, pytest, signoff run on every configuration, pending list
+make help       # every target with a line on what it does
+make typical    # the whole chain at typical: gain (conv), NF (noise), S11 (s11)
+make test       # packages, generated files, pytest, layout and rule margins, signoff run on every configuration, pending list
 ```
 
 `make test` is what CI runs. It prints each bench's run time after the sign-off run.
+The drawing script writes build/core.gds, which is never committed.
 
 ## Layout of the repository
 
 | Path | What it holds |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block, and rxfront.sp, the top level |
+| circuits/ | one hand-written SPICE subcircuit a block, core.sp (the drawn core) and rxfront.sp, the top level |
 | rtl/ | tm_decode.sv, the mode decoder; circuits/tm_decode.sp is generated from it by scripts/gen_tm_decode.py |
 | benches/ | ngspice decks, their post-processing scripts, and the noise command bench |
 | src/akebi_rxfront/ | measurement code: FFT gain extraction, noise combination, S-parameters, test-mode prediction, V_CE peaks |
-| signoff/ | rxfront.toml, the copy of the locked limits, and the pending list |
+| signoff/ | rxfront.toml and core.toml, the copies of the locked limits, the pending list, and crossings/ for the runs outside CI |
+| scripts/ | the core's drawing script, the layout rule margins, generators of the probe lists, constants and documents |
 | doc/ | datasheet, design review table, design notes, results over the corners |
 | tests/ | pytest known-answer tests, their cases, and the planted fault patches |
