@@ -665,25 +665,14 @@ def draw_core():
     core.vwire(3, "MONC", mx, my, my + 6)
     monc = (mx, my + 6)
 
-    # supply and ground
-    x, y = at("lna", "VCC")
-    mx, my = at("mixer", "VCC")
-    bx, by = at("bias", "VCC")
-    core.hwire(4, "VCC", y, x, 220, 1.0)
-    core.hwire(4, "VCC", my, 220, mx, 1.0)
-    core.hwire(4, "VCC", by, bx, 220, 1.0)
-    core.vwire(3, "VCC", 220, by, my, 1.0)
-    for yy in (y, my, by):
-        core.via(3, "VCC", 220, yy)
-    x, y = at("lna", "GND")
-    mx, my = at("mixer", "GND")
+    # supply and ground, each on a Metal3 spine
+    for net, spine, (first, last) in (("VCC", 220, ("bias", "mixer")), ("GND", 264, ("bias", "lna"))):
+        ends = {block: at(block, net) for block in ("lna", "mixer", "bias")}
+        for block, (x, y) in ends.items():
+            core.hwire(4, net, y, min(x, spine), max(x, spine), 1.0)
+            core.via(3, net, spine, y)
+        core.vwire(3, net, spine, ends[first][1], ends[last][1], 1.0)
     bx, by = at("bias", "GND")
-    core.hwire(4, "GND", y, x, 264, 1.0)
-    core.hwire(4, "GND", my, 264, mx, 1.0)
-    core.hwire(4, "GND", by, bx, 264, 1.0)
-    core.vwire(3, "GND", 264, by, y, 1.0)
-    for yy in (y, my, by):
-        core.via(3, "GND", 264, yy)
     core.tap(267, by - 1, 2, 2)
     core.stack("GND", 268, by, 1, 4)
     core.hwire(4, "GND", by, 264, 268, 1.0)
