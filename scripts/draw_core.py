@@ -61,6 +61,16 @@ class Block:
     def vwire(self, level, net, x, y1, y2, width=0.6):
         return self.metal(level, net, x - width / 2, y1 - width / 2, x + width / 2, y2 + width / 2)
 
+    def path(self, net, points):
+        """Vertical runs on Metal3 and horizontal ones on Metal4, with a via at every corner."""
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 == x2:
+                self.vwire(3, net, x1, min(y1, y2), max(y1, y2))
+            else:
+                self.hwire(4, net, y1, min(x1, x2), max(x1, x2))
+        for x, y in points[1:-1]:
+            self.via(3, net, x, y)
+
     def via(self, level, net, x, y, n=2):
         """Via array from metal level to level + 1, with pads on both."""
         pitch = 0.41
@@ -636,33 +646,15 @@ def draw_core():
     # bias currents to the LNA mirror and the mixer replica
     x, y = at("lna", "IBL")
     bx, by = at("bias", "ILNA")
-    core.vwire(3, "ilna", x, y, low - 4)
-    core.via(3, "ilna", x, low - 4)
-    core.hwire(4, "ilna", low - 4, x, 258)
-    core.via(3, "ilna", 258, low - 4)
-    core.vwire(3, "ilna", 258, low - 4, by)
-    core.via(3, "ilna", 258, by)
-    core.hwire(4, "ilna", by, bx, 258)
+    core.path("ilna", [(x, y), (x, low - 4), (258, low - 4), (258, by), (bx, by)])
     bx, by = at("bias", "IMIX")
     mx, my = at("mixer", "IBM")
-    core.hwire(4, "imix", by, bx, 262)
-    core.via(3, "imix", 262, by)
-    core.vwire(3, "imix", 262, by, my)
-    core.via(3, "imix", 262, my)
-    core.hwire(4, "imix", my, 262, mx)
+    core.path("imix", [(bx, by), (262, by), (262, my), (mx, my)])
 
     # monitor collectors of both blocks
     x, y = at("lna", "MONC")
     mx, my = at("mixer", "MONC")
-    core.vwire(3, "MONC", x, y, low - 8)
-    core.via(3, "MONC", x, low - 8)
-    core.hwire(4, "MONC", low - 8, x, 266)
-    core.via(3, "MONC", 266, low - 8)
-    core.vwire(3, "MONC", 266, low - 8, my + 6)
-    core.via(3, "MONC", 266, my + 6)
-    core.hwire(4, "MONC", my + 6, 266, mx)
-    core.via(3, "MONC", mx, my + 6)
-    core.vwire(3, "MONC", mx, my, my + 6)
+    core.path("MONC", [(x, y), (x, low - 8), (266, low - 8), (266, my + 6), (mx, my + 6), (mx, my)])
     monc = (mx, my + 6)
 
     # supply and ground, each on a Metal3 spine
