@@ -161,10 +161,6 @@ cquiet lnaout 0 1u
 vlodp lodp 0 {common_mode}
 vlodn lodn 0 {common_mode}
 {nodeset}
-* The operating point of the whole chain with the quad on ideal sources fails at
-* ff_cold with a 0 dBm LO common mode (gmin and source stepping both stall). A 1e12 ohm
-* shunt at every node lets it converge and moves no current by more than a picoamp.
-.options rshunt=1e12
 .control
 set num_threads=1
 set sqrnoise

@@ -218,13 +218,15 @@ current and at Q1's collector-base voltage. The side-B fault now patches the dra
 as well as the schematic, because a schematic patch alone broke LVS and left no
 inner net to probe.
 
-Noise operating point at ff_cold
---------------------------------
+Operating points that did not converge
+--------------------------------------
 The static-LO decks of the noise bench found no operating point at ff_cold with the
-0 dBm LO's common mode (gmin and source stepping both failed on the whole chain).
-A 1e12 ohm shunt at every node (``.options rshunt``) lets it converge, and the
-result at ff_cold with the -10 dBm LO, which converged before, did not move
-(2.5071 dB both ways).
+0 dBm LO's common mode (gmin and source stepping both failed on the whole chain),
+and neither did the s11 and testmode benches for one mismatch sample at ss devices,
+2.625 V and -40 C (crossings run). A 1e12 ohm shunt at every node (rshunt in the
+``[spice]`` options of both configurations) lets every one of them converge. It
+moves no current by more than a picoamp: the noise figure at ff_cold with the -10 dBm
+LO, which converged before, read 2.5071 dB both ways, and S11 at tt -18.564 dB.
 
 Q1's V_CE in TM=01
 ------------------
