@@ -141,9 +141,10 @@ three changes:
 - R_E went from 70 to 80 ohm and R_D from 360 to 400 ohm, so I_0 R_E is 100 mV
   at tt and the mixer gain is unchanged.
 
-The twotone bench then read -8.8 dBm at tt, and -10.4 dBm at worst over the
-corners and crossings (ff devices with wcs passives at -40 C, crossings run of
-``make crossings``). Supply power went from 27.5 to 38.6 mW (power bench, tt).
+On the schematic the twotone bench then read -8.8 dBm at tt, and -10.4 dBm at
+worst over the corners and crossings (ff devices with wcs passives at -40 C, the
+first crossings run, before the core was drawn). Supply power went from 27.5 to
+38.6 mW (power bench, tt).
 
 Gain short at the slow-device, fast-passive crossing
 ----------------------------------------------------
@@ -151,10 +152,11 @@ The conv bench at ss devices with bcs passives, 85 C and 2.375 V read 15.77 dB o
 the first cut, and 16.2 dB after the IIP3 changes, while ff devices with wcs
 passives at -40 C read 22.8 dB. About 2.7 dB of that spread was temperature,
 because Q1's g_m at a fixed bias falls as it warms while R_L in rppd stays put.
-R_L is now 55 ohm rppd in series with 55 ohm rsil, whose +3100 ppm/K offsets most
-of the fall. The crossing then read 17.1 dB and the cold end 22.7 dB
-(``signoff sim signoff/crossings/rxfront_crossings.toml conv --corner CORNER``),
-and 16.8 dB at worst over eight mismatch samples. A fully rsil R_L was estimated
+R_L became 55 ohm rppd in series with 55 ohm rsil, whose +3100 ppm/K offsets most
+of the fall. On the schematic the crossing then read 17.1 dB and the cold end
+22.7 dB (``signoff sim signoff/crossings/rxfront_crossings.toml conv --corner
+CORNER``), and 16.8 dB at worst over eight mismatch samples. R_L later went to
+120 ohm for the extracted core (below). A fully rsil R_L was estimated
 first and rejected, since rsil's 14% process spread would then set the low end at
 ss devices with bcs passives at -40 C instead. The crossing is now a corner of
 rxfront.toml.
@@ -169,8 +171,9 @@ transconductor's emitter current, at 2.45 GHz against 10 MHz. It came out near
 -0.003 dB, not the -0.98 dB of the remainder, because the old IF response term was
 taken from MIXIN and counted the input network's 1 dB rise from 10 to 250 MHz a
 second time. The IF response is now taken from the quad collectors to the IF
-output. With all five factors frozen from tt, the error is 0.13 dB at tt and
-0.25 dB at worst over the corners (tm_factors and testmode benches).
+output. With all five factors frozen from tt, the error on the schematic was
+0.13 dB at tt and 0.25 dB at worst over the corners (tm_factors and testmode
+benches).
 
 Noise bench once the core is one cell
 -------------------------------------
@@ -180,12 +183,13 @@ instead: the LNA run gives the output noise there and the source's share of it,
 the mixer transient gives the conversion gain from that node to the IF, and the
 static-LO runs hold that node at AC ground through 1 uF. Without that capacitor
 the LNA's own noise at 250 MHz reaches the transconductor through the coupling
-capacitor and is counted a second time. The DSB NF at tt moved from 3.01 to
-2.93 dB with the other changes of this revision.
+capacitor and is counted a second time. On the schematic the DSB NF at tt moved
+from 3.01 to 2.93 dB with the other changes of this revision.
 
 Two-tone slope under 3 dB/dB
 ----------------------------
-The slope check from -50 to -40 dBm a tone (``scripts/twotone_slope.py``) read
+The slope check from -50 to -40 dBm a tone (``scripts/twotone_slope.py``, on the
+schematic before the core was drawn) read
 2.44 dB/dB at tt and 2.06 dB/dB at ff_cold, LO -10 dBm. At -50 dBm the IM3
 products sit about 82 dB under the tones, where the transient's own error shows.
 With reltol=1e-5 in place of 1e-4 the IIP3 read at -50 dBm moved by 1.1 dB (tt)

@@ -35,6 +35,33 @@ def netlist_lines(folder):
     return lines
 
 
+def margin(limit, worst):
+    """Distance of the worst value inside its limit ('at least A', 'at most B' or both)."""
+    value = float(worst)
+    distances = []
+    for part in limit.split(","):
+        words = part.split()
+        if len(words) != 3 or words[0] != "at" or words[1] not in ("least", "most"):
+            sys.exit(f"error: limit {limit!r} is not 'at least' or 'at most'")
+        bound = float(words[2])
+        distances.append(value - bound if words[1] == "least" else bound - value)
+    return min(distances)
+
+
+def verdicts(spec):
+    """signoff's own table of the run: each row's limit, worst value, where, margin and status."""
+    body = []
+    for line in (spec / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            sys.exit(f"error: {spec / 'table.md'}: unexpected row {line!r}")
+        about, limit, worst, unit, where, _, _, status = cells
+        if not worst or "stretch" in status:
+            continue
+        body.append([about, limit, f"{worst} {unit}".strip(), where, f"{margin(limit, worst):.4g}", status])
+    return body
+
+
 def runs(spec, bench):
     folder = spec / bench
     if not folder.is_dir():
@@ -68,6 +95,12 @@ def main():
         rows.setdefault(key, {})[corner] = value["value"]
     body = [[row, condition, unit] + [by.get(c, "") for c in CORNERS] for (row, condition, unit), by in rows.items()]
     out += ["Rows", "----", "", table(["row", "condition", "unit"] + CORNERS, body)]
+
+    out += ["Worst corner of each row", "------------------------", "",
+            "signoff's own table of the run, with the margin of the worst value to its limit.",
+            "Stretch and recorded rows, and rows not measured (they stand in signoff/pending),",
+            "are left out.", "",
+            table(["row", "limit", "worst", "where", "margin", "status"], verdicts(spec))]
 
     # V_CE of every HBT
     for bench, title in (("conv", "Normal mode at -26 dBm (conv)"), ("testmode", "TM=01 (testmode)")):

@@ -23,26 +23,26 @@ and predicts its conversion gain, or reads the bias currents.
 
 From `signoff run signoff/rxfront.toml` at commit cd1e4fb. Every bench instantiates the
 core (LNA, mixer and bias) extracted from its layout, with the limiter, IF buffer, test
-mode and inductors as schematics; *Results over the corners* has every corner and
-netlist. Typical is tt, 2.5 V, 27 C. Worst is over the five corners of the
+mode and inductors as schematics, which is what the netlist column says. *Results over
+the corners* has every corner. Typical is tt, 2.5 V, 27 C. Worst is over the five corners of the
 specification and the project's ss_bcs_hot corner (ss devices, bcs passives, 85 C,
 2.375 V), at both LO levels.
 
-| Figure | Bench | Typical | Worst | Limit |
-|---|---|---|---|---|
-| Conversion gain, -46 dBm | conv | 20.1 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
-| Gain from a supply ramp through the mode logic | chain | 19.8 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
-| Compression at -26 dBm | conv | 0.15 dB | 0.19 dB (ff_cold) | at most 1 dB |
-| Cascade IIP3, two tones at -40 dBm a tone | twotone | -9.0 dBm | -9.8 dBm (ss_cold) | at least -15 dBm |
-| DSB noise figure (swept-DC-LO estimate from .noise) | noise | 3.11 dB | 4.44 dB (ss_bcs_hot) | at most 5.5 dB, stretch 4.0 dB at typical |
-| S11, worst over 2.4 to 2.5 GHz | s11 | -18.6 dB | -12.1 dB (ss_hot) | at most -7 dB, stretch -10 dB at typical |
-| Largest HBT V_CE, normal mode at -26 dBm | conv | 1.28 V | 1.40 V (ff_hot) | at most 1.5 V |
-| Largest HBT V_CE, TM=01 | testmode | 1.32 V | 1.41 V (ff_hot) | at most 1.5 V |
-| Test-mode prediction error | testmode | 0.12 dB | 0.36 dB (ss_bcs_hot) | at most 1.0 dB |
-| Supply power, VCC and VDDD | power | 38.5 mW | | at most 46 mW at typical |
-| Least Edwards-Sinsky mu, 0.1 to 20 GHz | stability | 1.33 | 1.26 (ss_hot) | at least 1 |
-| Gain over eight mismatch samples at tt | conv | | 19.8 dB | at least 16 dB |
-| LNA optimum source resistance at RFIN | s11 | 57 ohm | 48 to 67 ohm | recorded |
+| Figure | Bench | Netlist | Typical | Worst | Limit |
+|---|---|---|---|---|---|
+| Conversion gain, -46 dBm | conv | extracted core | 20.1 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
+| Gain from a supply ramp through the mode logic | chain | extracted core | 19.8 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
+| Compression at -26 dBm | conv | extracted core | 0.15 dB | 0.19 dB (ff_cold) | at most 1 dB |
+| Cascade IIP3, two tones at -40 dBm a tone | twotone | extracted core | -9.2 dBm | -9.8 dBm (ss_cold) | at least -15 dBm |
+| DSB noise figure (swept-DC-LO estimate from .noise) | noise | extracted core | 3.11 dB | 4.44 dB (ss_bcs_hot) | at most 5.5 dB, stretch 4.0 dB at typical |
+| S11, worst over 2.4 to 2.5 GHz | s11 | extracted core | -18.6 dB | -12.1 dB (ss_hot) | at most -7 dB, stretch -10 dB at typical |
+| Largest HBT V_CE, normal mode at -26 dBm | conv | extracted core | 1.28 V | 1.40 V (ff_hot) | at most 1.5 V |
+| Largest HBT V_CE, TM=01 | testmode | extracted core | 1.32 V | 1.41 V (ff_hot) | at most 1.5 V |
+| Test-mode prediction error | testmode | extracted core | 0.12 dB | 0.36 dB (ss_bcs_hot) | at most 1.0 dB |
+| Supply power, VCC and VDDD | power | extracted core | 38.5 mW | | at most 46 mW at typical |
+| Least Edwards-Sinsky mu, 0.1 to 20 GHz | stability | extracted core | 1.33 | 1.26 (ss_hot) | at least 1 |
+| Gain over eight mismatch samples at tt | conv | extracted core | | 19.8 dB | at least 16 dB |
+| LNA optimum source resistance at RFIN | s11 | extracted core | 57 ohm | 48 to 67 ohm | recorded |
 
 The drawn core passes `signoff run signoff/core.toml` (DRC clean, LVS match, S11 on the
 extracted core at every corner). It measures 514 by 307 um. `make rules` measures two of
