@@ -137,6 +137,9 @@ xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+save all
+op
+print all > tran_op.txt
 tran 5p {T_STOP} 0 5p
 let vif = v(ifp) - v(ifn)
 let vlo = v(lodp) - v(lodn)
@@ -158,8 +161,12 @@ def static_lo_deck(common_mode, control, nodeset=""):
 * It is counted at RF in the LNA run, so the LNA output is held at AC ground here.
 cquiet lnaout 0 1u
 * quad bases on ideal sources
+* The limiter stays in to load the bias block's ILO output, whose PMOS otherwise drives
+* an open node and stalled the operating point at ff, 2.375 V and 85 C. Its outputs
+* work into the ideal sources, so none of its noise reaches the quad.
 vlodp lodp 0 {common_mode}
 vlodn lodn 0 {common_mode}
+{QUIET_LIMITER}
 {nodeset}
 .control
 set num_threads=1
@@ -182,9 +189,13 @@ def state_runs(common_mode, states):
     return "".join(runs)
 
 
-def nodeset(path):
-    """A .nodeset of every node voltage in an ngspice print of an operating point."""
-    voltages = [f"v({name})={value:.9g}" for name, value in read_printed(path) if "#" not in name]
+def nodeset(path, skip=()):
+    """A .nodeset of every node voltage in an ngspice print of an operating point.
+
+    Nodes whose names start with an entry of skip are left out.
+    """
+    voltages = [f"v({name})={value:.9g}" for name, value in read_printed(path)
+                if "#" not in name and not name.startswith(tuple(skip))]
     return "".join(f".nodeset {voltage}\n" for voltage in voltages)
 
 
@@ -330,7 +341,7 @@ def main():
     r_out = z_out.real
 
     # conversion gain from the LNA output node and the LO waveform
-    simulate(run, "mix_tran", mixer_tran_deck(lo_dbm), ["mix_tran.txt"])
+    simulate(run, "mix_tran", mixer_tran_deck(lo_dbm), ["mix_tran.txt", "tran_op.txt"])
     tran = waveform.read_named_table(run / "mix_tran.txt")
     lna_tone = abs(waveform.tone(tran["time"], tran["vlna"], F_RF, *WINDOW))
     mix_gain_db = gain.conversion_gain_db(tran["time"], tran["vif"], F_IF, lna_tone, *WINDOW)
@@ -342,7 +353,11 @@ def main():
     # mixer noise at static LO states
     # Some states do not find their operating point from scratch (the HBT thermal nodes
     # go NaN), so every state starts from the balanced operating point as a nodeset.
-    simulate(run, "mix_op", static_lo_deck(common_mode, "op\nprint all > mix_op.txt\n"), ["mix_op.txt"])
+    # The balanced state itself stalled at ff, 2.375 V and 85 C (an HBT's thermal node
+    # went NaN), so it starts from the transient deck's operating point.
+    sources = ("lopsrc", "lonsrc")
+    balanced = static_lo_deck(common_mode, "op\nprint all > mix_op.txt\n", nodeset(run / "tran_op.txt", sources))
+    simulate(run, "mix_op", balanced, ["mix_op.txt"])
     start = nodeset(run / "mix_op.txt")
     outputs = [state_file(index) for index in range(states.size)]
     simulate(run, "mix_noise", static_lo_deck(common_mode, state_runs(common_mode, states), start), outputs)

@@ -231,6 +231,12 @@ and neither did the s11 and testmode benches for one mismatch sample at ss devic
 ``[spice]`` options of both configurations) lets every one of them converge. It
 moves no current by more than a picoamp: the noise figure at ff_cold with the -10 dBm
 LO, which converged before, read 2.5071 dB both ways, and S11 at tt -18.564 dB.
+With the shunt in place the noise bench's balanced static state then stalled at ff,
+2.375 V and 85 C instead (an HBT's thermal node went NaN). The static decks now keep
+the limiter in, with its outputs working into the ideal quad sources, and start from
+the operating point of the bench's own transient deck as a ``.nodeset``. That
+crossing then read 3.2305 dB, against 3.2306 dB in the crossings run before the
+shunt.
 
 Q1's V_CE in TM=01
 ------------------
