@@ -220,7 +220,8 @@ resistance of L_e and L_T, which stay outside the core. The s11 bench records Q1
 small-signal parameters from a lone Nx=10 unit biased at a 32nd of Q1's emitter
 current and at Q1's collector-base voltage. The side-B fault now patches the drawing
 as well as the schematic, because a schematic patch alone broke LVS and left no
-inner net to probe.
+inner net to probe. The s11 and tm_factors decks name inner nets in their extracted form
+(xlna_mid, xmix_ea), so they stop with an error under ``signoff sim --schematic``.
 
 Operating points that did not converge
 --------------------------------------
@@ -255,3 +256,29 @@ space of the layer and keeps the pairs where one side is a wide line's edge. A
 known-answer test with two wide lines was added. On the core the smallest margin is
 0.16 um (Metal4, 0.40 um beside a line wider than 0.39 um) and LU.b has 17.9 um to
 spare (``make rules``).
+
+Extracted core against the schematic
+------------------------------------
+The worst corner of each row with the core extracted (``signoff run
+signoff/rxfront.toml`` at commit 673f8c9, in CI on a clean clone) against the same
+circuits with the core as its schematic (``signoff sim signoff/rxfront.toml BENCH
+--schematic --samples 0`` at that commit):
+
+==================  =========================  =========================
+Row                 Extracted core             Schematic
+==================  =========================  =========================
+gain                17.12 dB (ss_bcs_hot)      17.63 dB (ss_bcs_hot)
+function            17.09 dB (ss_bcs_hot)      17.59 dB (ss_bcs_hot)
+compression         0.19 dB (ff_cold)          0.18 dB (ff_cold)
+vce                 1.402 V (ff_hot)           1.429 V (ff_hot)
+vce_testmode        1.406 V (ff_hot)           1.406 V (ff_hot)
+nf                  4.44 dB (ss_bcs_hot)       4.04 dB (ss_bcs_hot)
+tm_error            0.36 dB (ss_bcs_hot)       0.40 dB (ss_bcs_hot)
+iip3_transistors    -9.77 dBm (ss_cold)        -10.07 dBm (ss_cold)
+stability           1.26 (ss_hot)              1.46 (ss_hot)
+s11                 -12.11 dB (ss_hot)         not run (see above)
+==================  =========================  =========================
+
+The extracted core loses about 0.5 dB of gain and adds 0.4 dB of noise figure at
+the slow, hot end, mostly through the wiring capacitance across Q1, and its LNA
+two-port is less stable (mu 1.26 against 1.46) but still above 1.
