@@ -86,7 +86,7 @@ Cases from the second review
    * - SR-1
      - A part with the bypassed transconductor side open reads a nominal TM=01 static gain, because L_T shorts the shared node at 10 MHz, while its conversion gain is about 15 dB low. TM=10 reads separate monitor devices and passes too.
      - serious
-     - The tester also reads the DC difference between IFP and IFN in TM=01 against 150 mV. A good part stays under 27 mV over eight mismatch samples at tt, and with the bypassed side open (the planted fault, run by `signoff run --only faults` at commit 97da550) it reads 306 to 582 mV over the corners.
+     - The tester also reads the DC difference between IFP and IFN in TM=01 against 150 mV. A good part stays under 16 mV over eight mismatch samples at tt, and with the bypassed side open (the planted fault, in the run of Results) it reads 453 to 611 mV over the corners. On the first cut's schematic (``signoff run --only faults`` at commit 97da550) these were 27 mV and 306 to 582 mV.
      - Rows tm01_offset and tm01_offset_mismatch, run. The planted fault mixer_side_b_open (R_E of the bypassed side open) is caught by tm01_offset.
    * - SR-2
      - DRC, LVS and extraction planned for the three leaf cells alone would pass a core whose wiring swaps the LNA and mixer bias lines or breaks a spacing rule between cells.

@@ -48,14 +48,21 @@ def margin(limit, worst):
     return min(distances)
 
 
+def signoff_table(path):
+    """Rows of the table.md that signoff leaves: about, limit, worst, unit, where, least, greatest, status."""
+    rows = []
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise ValueError(f"{path}: unexpected row {line!r}")
+        rows.append(cells)
+    return rows
+
+
 def verdicts(spec):
     """signoff's own table of the run: each row's limit, worst value, where, margin and status."""
     body = []
-    for line in (spec / "table.md").read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8:
-            sys.exit(f"error: {spec / 'table.md'}: unexpected row {line!r}")
-        about, limit, worst, unit, where, _, _, status = cells
+    for about, limit, worst, unit, where, _, _, status in signoff_table(spec / "table.md"):
         if not worst or "stretch" in status:
             continue
         body.append([about, limit, f"{worst} {unit}".strip(), where, f"{margin(limit, worst):.4g}", status])

@@ -11,6 +11,8 @@ import subprocess
 import sys
 import tomllib
 
+from doc_tables import signoff_table
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crossings/rxfront_crossings.toml"
 BENCHES = ["conv", "s11", "stability", "testmode", "twotone", "noise"]
@@ -33,11 +35,7 @@ def row_names():
 
 def read_status(table_path, names):
     status = {}
-    for line in table_path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8:
-            raise ValueError(f"{table_path}: unexpected row {line!r}")
-        about, limit, worst, unit, where, *_, verdict = cells
+    for about, limit, worst, unit, where, _, _, verdict in signoff_table(table_path):
         if about not in names:
             raise ValueError(f"{table_path}: unknown row {about!r}")
         status[names[about]] = (limit, worst, unit, where, verdict)
