@@ -1,0 +1,273 @@
+"""Cascade model at one corner, fed by its own block runs and checked against a chain transient."""
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from akebi_rxfront import gain, model, noise, waveform  # noqa: E402
+
+# deck pieces and ngspice runner shared with the noise bench
+_spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+F_RF = 2.45e9
+F_LO = 2.2e9
+# Two tones on a 25 MHz grid, so that a 40 ns window holds whole periods of the
+# tones, their IM3 products, the LO and every IF.
+TONES = (2.45e9, 2.475e9)
+IF_TONES = tuple(f - F_LO for f in TONES)
+LO_DBM = -10
+P_CHAIN = -46
+P_LNA_TONE = -30
+P_MIX_TONE = -40
+P_COMPRESSION = -26
+T_STOP = 60e-9
+WINDOW = (20e-9, 60e-9)
+R_SOURCE = 50.0
+
+
+def im3_frequencies(f1, f2):
+    return 2 * f1 - f2, 2 * f2 - f1
+
+
+def two_tone_reading(t, v, f_pair, input_peak):
+    """Worse-side intercept at the input from a two-tone record."""
+    low, high = im3_frequencies(*f_pair)
+    a1, a2, im_low, im_high = np.abs(waveform.tones(t, v, [*f_pair, low, high], *WINDOW))
+    return min(model.intercept_v(input_peak, a1, im_low), model.intercept_v(input_peak, a2, im_high))
+
+
+# decks
+
+def lna_small_signal_deck():
+    return f"""model: LNA gain, noise and output impedance at {F_RF:g} Hz, mixer on its output
+{bench.header()}
+{bench.SUPPLIES}
+{bench.ATEST_BLOCKED}
+{bench.signal_path()}
+{bench.QUIET_LIMITER}
+.control
+set num_threads=1
+set sqrnoise
+noise v(lnaout) vrf lin 1 {F_RF} {F_RF} 1
+setplot noise1
+print all > lna_noise.txt
+setplot const
+
+* 1 V EMF at the RF source
+ac lin 1 {F_RF} {F_RF}
+let gain_re = real(v(lnaout))
+let gain_im = imag(v(lnaout))
+print gain_re gain_im > lna_gain.txt
+destroy all
+
+* 1 A into the LNA output with the source quiet
+alter @vrf[acmag] = 0
+alter @iinj[acmag] = 1
+ac lin 1 {F_RF} {F_RF}
+let zout_re = real(v(lnaout))
+let zout_im = imag(v(lnaout))
+print zout_re zout_im > lna_zout.txt
+.endc
+.end
+"""
+
+
+def lna_two_tone_deck(emf_peak):
+    return f"""model: LNA two-tone IM3 at its output, LO pins quiet
+{bench.header()}
+{bench.SUPPLIES}
+{bench.ATEST_TERMINATED}
+vrf1 rfsrc rfmid dc 0 sin(0 {emf_peak:.9g} {TONES[0]})
+vrf2 rfmid 0 dc 0 sin(0 {emf_peak:.9g} {TONES[1]})
+rrf rfsrc rfin 50
+xpath rfin lnaout mixin lodp lodn ifp ifn ibias tsth ilo monc vcc 0 rx_path
+rload ifp ifn 2k
+cload ifp ifn 0.5p
+{bench.QUIET_LIMITER}
+.save v(lnaout)
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 5p {T_STOP} 0 5p
+let vlna = v(lnaout)
+wrdata lna_twotone.txt vlna
+.endc
+.end
+"""
+
+
+def mixer_two_tone_deck(current_peak):
+    alo = np.sqrt(8 * 100 * 1e-3 * 10 ** (LO_DBM / 10))
+    return f"""model: mixer and IF buffer two-tone, driven at the LNA output with the LNA as source
+{bench.header()}
+{bench.SUPPLIES}
+{bench.ATEST_TERMINATED}
+* The LNA stays biased with its source quiet, so the tones see its own output
+* impedance. They enter as currents to add no load of their own.
+vrf rfsrc 0 dc 0
+rrf rfsrc rfin 50
+itone1 0 lnaout dc 0 sin(0 {current_peak:.9g} {TONES[0]})
+itone2 0 lnaout dc 0 sin(0 {current_peak:.9g} {TONES[1]})
+xpath rfin lnaout mixin lodp lodn ifp ifn ibias tsth ilo monc vcc 0 rx_path
+rload ifp ifn 2k
+cload ifp ifn 0.5p
+* LO, 50 ohm a side
+vlop lopsrc 0 dc 0 sin(0 {alo / 2} {F_LO})
+vlon lonsrc 0 dc 0 sin(0 {-alo / 2} {F_LO})
+rlop lopsrc lop 50
+rlon lonsrc lon 50
+xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
+
+.save v(ifp) v(ifn) v(lodp) v(lodn) v(lnaout)
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save all
+op
+print all > tran_op.txt
+tran 5p {T_STOP} 0 5p
+let vif = v(ifp) - v(ifn)
+let vlo = v(lodp) - v(lodn)
+let vcm = (v(lodp) + v(lodn)) / 2
+let vlna = v(lnaout)
+wrdata mix_twotone.txt vif vlo vcm vlna
+.endc
+.end
+"""
+
+
+def chain_deck():
+    return f"""model: conversion gain of the whole front end, the transistors' figure
+{bench.header()}
+.include {ROOT / 'benches' / 'fixture.inc'}
+.include {ROOT / 'benches' / 'rf_source.inc'}
+.param lo_dbm = {LO_DBM}
+.param lo_on = 1
+.param prf = {P_CHAIN}
+.param rf_on = 1
+.param t_rf = 0
+.param atest_amp = 0
+.param atest_ac = 0
+.param rf_ac = 0
+vcc vcc 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vtm0 tm0 0 0
+vtm1 tm1 0 0
+.save v(ifp) v(ifn)
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 5p 40n 0 5p
+let vif = v(ifp) - v(ifn)
+wrdata chain_if.txt vif
+.endc
+.end
+"""
+
+
+def complex_printed(path, stem):
+    return complex(bench.printed_value(path, f"{stem}_re"), bench.printed_value(path, f"{stem}_im"))
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not run.is_dir():
+        raise bench.BenchError("SIGNOFF_DIR is not a folder")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ.get(name, "")).is_file():
+            raise bench.BenchError(f"{name} is not a file")
+    kelvin = bench.env_number("SIGNOFF_TEMP") + 273.15
+    bench.write_spiceinit(run)
+
+    # LNA small signal and noise
+    bench.simulate(run, "lna_small", lna_small_signal_deck(), ["lna_noise.txt", "lna_gain.txt", "lna_zout.txt"])
+    lna_output_psd, lna_input_psd, _ = bench.noise_run(run / "lna_noise.txt")
+    f_lna = noise.noise_factor(lna_input_psd, noise.thermal_psd(R_SOURCE, kelvin))
+    lna_gain = abs(complex_printed(run / "lna_gain.txt", "gain"))
+    z_out = complex_printed(run / "lna_zout.txt", "zout")
+    if z_out.real <= 0:
+        raise bench.BenchError(f"LNA output resistance is {z_out.real:.3g} ohm")
+    # available gain to the output node's own resistance, as the noise bench splits the chain
+    source_psd_out = noise.thermal_psd(R_SOURCE, kelvin) * lna_output_psd / lna_input_psd
+    lna_available = source_psd_out / noise.thermal_psd(z_out.real, kelvin)
+
+    # LNA two-tone
+    lna_emf = model.dbm_to_emf(P_LNA_TONE)
+    bench.simulate(run, "lna_twotone", lna_two_tone_deck(lna_emf), ["lna_twotone.txt"])
+    table = waveform.read_named_table(run / "lna_twotone.txt")
+    lna_iip3_v = two_tone_reading(table["time"], table["vlna"], TONES, lna_emf)
+
+    # mixer and buffer two-tone, level as the LNA would deliver at P_MIX_TONE
+    node_peak = lna_gain * model.dbm_to_emf(P_MIX_TONE)
+    bench.simulate(run, "mix_twotone", mixer_two_tone_deck(node_peak / abs(z_out)), ["mix_twotone.txt", "tran_op.txt"])
+    tran = waveform.read_named_table(run / "mix_twotone.txt")
+    node_tones = np.abs(waveform.tones(tran["time"], tran["vlna"], TONES, *WINDOW))
+    if_tones = np.abs(waveform.tones(tran["time"], tran["vif"], IF_TONES, *WINDOW))
+    mix_gain = float(np.sqrt(np.prod(if_tones / node_tones)))
+    mix_iip3_v = two_tone_reading(tran["time"], tran["vif"], IF_TONES, float(np.sqrt(np.prod(node_tones))))
+
+    # mixer noise at static LO states, from a source of the LNA's output resistance
+    inside = (tran["time"] >= WINDOW[0]) & (tran["time"] < WINDOW[1])
+    common_mode = float(np.mean(tran["vcm"][inside]))
+    states = bench.lo_states(float(np.max(np.abs(tran["vlo"][inside]))))
+    weights = noise.lo_state_weights(tran["time"], tran["vlo"], states, F_LO, *WINDOW)
+    sources = ("lopsrc", "lonsrc")
+    balanced = bench.static_lo_deck(common_mode, "op\nprint all > mix_op.txt\n", bench.nodeset(run / "tran_op.txt", sources))
+    bench.simulate(run, "mix_op", balanced, ["mix_op.txt"])
+    outputs = [bench.state_file(index) for index in range(states.size)]
+    start = bench.nodeset(run / "mix_op.txt")
+    bench.simulate(run, "mix_noise", bench.static_lo_deck(common_mode, bench.state_runs(common_mode, states), start), outputs)
+    mixer_psd = noise.weighted_psd(weights, [bench.noise_run(run / output)[0] for output in outputs])
+    reference_psd = noise.thermal_psd(z_out.real, kelvin) * mix_gain**2
+    f_mix = noise.dsb_noise_factor(mixer_psd + 2 * reference_psd, reference_psd)
+
+    # the model
+    parameters = {
+        "lna_gain_db": 20 * np.log10(lna_gain),
+        "lna_iip3_dbv": 20 * np.log10(lna_iip3_v),
+        "lna_nf_db": noise.nf_db(f_lna),
+        "lna_available_gain_db": 10 * np.log10(lna_available),
+        "mix_gain_db": 20 * np.log10(mix_gain),
+        "mix_iip3_dbv": 20 * np.log10(mix_iip3_v),
+        "mix_nf_db": noise.nf_db(f_mix),
+    }
+    chain = model.front_end(parameters)
+
+    # the transistors
+    bench.simulate(run, "chain", chain_deck(), ["chain_if.txt"])
+    table = waveform.read_named_table(run / "chain_if.txt")
+    chain_gain_db = gain.conversion_gain_db(table["time"], table["vif"], F_RF - F_LO,
+                                           model.dbm_to_emf(P_CHAIN), 20e-9, 40e-9)
+
+    print("note: model figures come from the cascade equations fed by this corner's block runs")
+    print(f"iip3_dbm = {chain.iip3_dbm:.3f}")
+    print(f"gain_db = {chain.gain_db:.4f}")
+    print(f"transistor_gain_db = {chain_gain_db:.4f}")
+    print(f"gain_error_db = {abs(chain.gain_db - chain_gain_db):.4f}")
+    print(f"nf_dsb_db = {chain.nf_db:.4f}")
+    print(f"compression_db = {chain.compression_db(P_COMPRESSION):.4f}")
+    for key, value in parameters.items():
+        print(f"{key} = {value:.4f}")
+    print(f"lna_iip3_dbm = {model.emf_to_dbm(lna_iip3_v):.3f}")
+    print(f"mix_iip3_input_dbm = {model.emf_to_dbm(mix_iip3_v / lna_gain):.3f}")
+    print(f"lna_zout_re_ohm = {z_out.real:.3f}")
+    print(f"lna_zout_im_ohm = {z_out.imag:.3f}")
+    print(f"note: LO {LO_DBM} dBm, tones {TONES[0] / 1e9:g} and {TONES[1] / 1e9:g} GHz, "
+          f"LNA two-tone at {P_LNA_TONE} dBm a tone, mixer at the level of {P_MIX_TONE} dBm a tone")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, ValueError) as error:
+        sys.exit(f"model: {error}")
