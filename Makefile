@@ -13,7 +13,7 @@ DEPS := numpy scipy scikit-rf pytest klayout
 help:
 	@echo "make test           what CI runs: packages, generated files, pytest, signoff on every configuration, pending list"
 	@echo "make typical        the whole chain at typical: gain (conv), NF (noise), S11 (s11)"
-	@echo "make netlists       regenerate circuits/tm_decode.sp and the HBT probe lists"
+	@echo "make netlists       regenerate circuits/tm_decode.sp, the HBT probe lists and the mode vectors"
 	@echo "make layout         draw the core into $(CORE_GDS)"
 	@echo "make rules          LU.b and wide-metal spacing margins of the drawn core"
 	@echo "make signoff        signoff run on every configuration, then the bench times"
@@ -31,6 +31,7 @@ deps:
 netlists:
 	$(PYTHON) scripts/gen_tm_decode.py
 	$(PYTHON) scripts/gen_probes.py
+	$(PYTHON) scripts/gen_mode_vectors.py
 
 layout:
 	mkdir -p build
@@ -41,7 +42,7 @@ rules: layout
 
 # generated files must match their generators
 check-generated: netlists
-	git diff --exit-code -- circuits/tm_decode.sp benches/probes
+	git diff --exit-code -- circuits/tm_decode.sp benches/probes tests/cases/tm_decode_vectors.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

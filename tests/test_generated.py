@@ -28,7 +28,7 @@ def test_fault_patches_apply(tmp_path):
         touched = [line.split()[1][2:] for line in patch.read_text().splitlines() if line.startswith("+++ b/")]
         assert touched, f"{patch.name}: no file to patch"
         for name in touched:
-            assert name.split("/")[0] in ("circuits", "scripts"), f"{patch.name}: {name}"
+            assert name.split("/")[0] in ("circuits", "scripts", "rtl"), f"{patch.name}: {name}"
             (copy / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(ROOT / name, copy / name)
         result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy,
