@@ -7,13 +7,13 @@ take its outputs up to VCC. The RTL is rtl/tm_decode.sv. Yosys maps it onto two
 sg13g2_nor2b_1 cells of the kit, and ``make netlists`` writes that netlist to
 circuits/tm_decode.sp, which the analog benches simulate.
 
-======  =========  ===================================================
-Port    Direction  Description
-======  =========  ===================================================
-tm[1:0] in         the TM1 and TM0 pins, pulled down on chip
-test    out        high in the test-tone mode, drives the TEST shifter
-mon     out        high in the bias monitor mode, drives the MON shifter
-======  =========  ===================================================
+=======  =========  ===================================================
+Port     Direction  Description
+=======  =========  ===================================================
+tm[1:0]  in         the TM1 and TM0 pins, pulled down on chip
+test     out        high in the test-tone mode, drives the TEST shifter
+mon      out        high in the bias monitor mode, drives the MON shifter
+=======  =========  ===================================================
 
 Mode table
 ----------
@@ -77,7 +77,7 @@ build step because the bench reads the RTL directly.
 Results
 -------
 
-These were run at commit COMMIT.
+These were run at commit 0c09903.
 
 =========================================  ================  ===================
 Case                                       logic.failures    Row logic_bench
