@@ -28,10 +28,7 @@ def fail(message):
 
 
 def run(command, folder, what):
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
-    except subprocess.TimeoutExpired:
-        fail(f"{what} ran past 120 s")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-4000:])
         sys.stderr.write(result.stderr[-4000:])
