@@ -8,13 +8,14 @@ CORE_GDS := build/core.gds
 DEPS := numpy scipy scikit-rf pytest klayout
 
 .PHONY: help all deps netlists layout rules check-generated pytest signoff test typical pending \
-	constants crossings twotone-slope plots
+	constants crossings twotone-slope plots flow
 
 help:
 	@echo "make test           what CI runs: packages, generated files, pytest, signoff on every configuration, pending list"
 	@echo "make typical        the whole chain at typical: gain (conv), NF (noise), S11 (s11)"
 	@echo "make netlists       regenerate circuits/tm_decode.sp and the HBT probe lists"
 	@echo "make layout         draw the core into $(CORE_GDS)"
+	@echo "make flow           tm_decode through the stock OpenROAD flow: routing violations, slow and fast slack"
 	@echo "make rules          LU.b and wide-metal spacing margins of the drawn core"
 	@echo "make signoff        signoff run on every configuration, then the bench times"
 	@echo "make pending        print signoff/pending"
@@ -35,6 +36,9 @@ netlists:
 layout:
 	mkdir -p build
 	$(KLAYOUT_PYTHON) scripts/draw_core.py $(CORE_GDS)
+
+flow:
+	$(PYTHON) scripts/run_flow.py
 
 rules: layout
 	$(PYTHON) scripts/layout_rules.py $(CORE_GDS) --cell core
