@@ -82,5 +82,5 @@ is (I_LNA + I_MIX)/20 within 4.9% at every corner (tm10 bench, 269 to 334 uA).
 Not built yet
 -------------
 
-The IIP3 model and its agreement row, the logic bench and the logic's stock flow are
-not built yet. signoff/pending lists each of them.
+The IIP3 model and its agreement row and the logic bench are not built yet.
+signoff/pending lists each of them.

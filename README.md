@@ -68,8 +68,8 @@ outside CI, are in *Crossings*.
 
 ## Getting started
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, Magic, netgen,
-KLayout's Python module and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, OpenROAD and its
+stock flow under `$FLOW_HOME`, Magic, netgen, KLayout's Python module and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
 stands in signoff/pending.
 
@@ -88,9 +88,10 @@ The drawing script writes build/core.gds, which is never committed.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, core.sp (the drawn core) and rxfront.sp, the top level |
 | rtl/ | tm_decode.sv, the mode decoder; circuits/tm_decode.sp is generated from it by scripts/gen_tm_decode.py |
+| flow/ | the stock OpenROAD flow's configuration and SDC for tm_decode, run by scripts/run_flow.py (`make flow`) |
 | benches/ | ngspice decks, their post-processing scripts, and the noise command bench |
-| src/akebi_rxfront/ | measurement code: FFT gain extraction, noise combination, S-parameters, test-mode prediction, V_CE peaks |
+| src/akebi_rxfront/ | measurement code: FFT gain extraction, noise combination, S-parameters, test-mode prediction, V_CE peaks, flow report reading |
 | signoff/ | rxfront.toml and core.toml, the copies of the locked limits, the pending list, and crossings/ for the runs outside CI |
-| scripts/ | the core's drawing script, the layout rule margins, generators of the probe lists, constants and documents |
-| doc/ | datasheet, design review table, design notes, results over the corners |
+| scripts/ | the core's drawing script, the layout rule margins, the flow runner, generators of the probe lists, constants and documents |
+| doc/ | datasheet, design review table, design notes, results over the corners, mode logic |
 | tests/ | pytest known-answer tests, their cases, and the planted fault patches |
