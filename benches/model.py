@@ -18,17 +18,16 @@ _spec.loader.exec_module(bench)
 
 F_RF = 2.45e9
 F_LO = 2.2e9
-# Two tones on a 25 MHz grid, so that a 40 ns window holds whole periods of the
-# tones, their IM3 products, the LO and every IF.
-TONES = (2.45e9, 2.475e9)
+# Two tones 10 MHz apart, as in the twotone bench, so that the bias networks see
+# the same envelope. A 100 ns window holds whole periods of every tone.
+TONES = (2.45e9, 2.46e9)
 IF_TONES = tuple(f - F_LO for f in TONES)
 LO_DBM = -10
 P_CHAIN = -46
-P_LNA_TONE = -30
-P_MIX_TONE = -40
+P_TONE = -40
 P_COMPRESSION = -26
-T_STOP = 60e-9
-WINDOW = (20e-9, 60e-9)
+T_STOP = 120e-9
+WINDOW = (20e-9, 120e-9)
 R_SOURCE = 50.0
 
 
@@ -202,13 +201,13 @@ def main():
     lna_available = source_psd_out / noise.thermal_psd(z_out.real, kelvin)
 
     # LNA two-tone
-    lna_emf = model.dbm_to_emf(P_LNA_TONE)
+    lna_emf = model.dbm_to_emf(P_TONE)
     bench.simulate(run, "lna_twotone", lna_two_tone_deck(lna_emf), ["lna_twotone.txt"])
     table = waveform.read_named_table(run / "lna_twotone.txt")
     lna_iip3_v = two_tone_reading(table["time"], table["vlna"], TONES, lna_emf)
 
-    # mixer and buffer two-tone, level as the LNA would deliver at P_MIX_TONE
-    node_peak = lna_gain * model.dbm_to_emf(P_MIX_TONE)
+    # mixer and buffer two-tone, at the level that the LNA delivers in the chain
+    node_peak = lna_gain * model.dbm_to_emf(P_TONE)
     bench.simulate(run, "mix_twotone", mixer_two_tone_deck(node_peak / abs(z_out)), ["mix_twotone.txt", "tran_op.txt"])
     tran = waveform.read_named_table(run / "mix_twotone.txt")
     node_tones = np.abs(waveform.tones(tran["time"], tran["vlna"], TONES, *WINDOW))
@@ -263,7 +262,7 @@ def main():
     print(f"lna_zout_re_ohm = {z_out.real:.3f}")
     print(f"lna_zout_im_ohm = {z_out.imag:.3f}")
     print(f"note: LO {LO_DBM} dBm, tones {TONES[0] / 1e9:g} and {TONES[1] / 1e9:g} GHz, "
-          f"LNA two-tone at {P_LNA_TONE} dBm a tone, mixer at the level of {P_MIX_TONE} dBm a tone")
+          f"{P_TONE} dBm a tone at the input")
 
 
 if __name__ == "__main__":

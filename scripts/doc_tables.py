@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Write doc/results.rst from the figures of the last whole signoff run."""
+"""Write doc/results.rst and the generated tables of doc/datasheet.rst from the last whole signoff run."""
 import argparse
 import csv
 import pathlib
+import re
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_bcs_hot"]
@@ -76,6 +78,157 @@ def runs(spec, bench):
     return sorted(p for p in folder.iterdir() if p.is_dir() and "sample" not in p.name)
 
 
+# datasheet rows: row, parameter, conditions, what the figure is simulated on
+CHARACTERISTICS = [
+    ("gain", "Conversion gain, source EMF to IF load", "-46 dBm, LO -10 and 0 dBm", "extracted core"),
+    ("function", "Conversion gain after a supply ramp, mode set by the logic", "-46 dBm, LO -10 dBm", "extracted core"),
+    ("gain_mismatch", "Conversion gain, 8 mismatch samples", "tt, LO -10 dBm", "extracted core"),
+    ("compression", "Gain at -26 dBm against -46 dBm", "LO -10 and 0 dBm", "extracted core"),
+    ("iip3", "Cascade IIP3", "2.45 and 2.46 GHz, -40 dBm a tone, LO -10 dBm", "model"),
+    ("iip3_transistors", "Cascade IIP3 of the whole circuit", "as above, LO -10 and 0 dBm", "extracted core"),
+    ("model_gain", "Model conversion gain against the transistors", "-46 dBm, LO -10 dBm", "model"),
+    ("nf", "DSB noise figure (estimate from .noise)", "LO -10 and 0 dBm", "extracted core"),
+    ("s11", "S11, worst over 2.4 to 2.5 GHz", "", "extracted core"),
+    ("s11_mismatch", "S11, 8 mismatch samples", "tt", "extracted core"),
+    ("q1_r_opt", "LNA optimum source resistance at RFIN", "2.45 GHz", "extracted core"),
+    ("stability", "Least Edwards-Sinsky mu, 0.1 to 20 GHz", "LNA with its mixer load", "extracted core"),
+    ("vce", "Largest HBT V_CE, normal mode", "-26 dBm, LO -10 and 0 dBm", "extracted core"),
+    ("vce_testmode", "Largest HBT V_CE, TM=01", "", "extracted core"),
+    ("power", "Supply power, VCC and VDDD", "normal mode", "extracted core"),
+    ("tm_error", "Test-mode prediction error", "LO -10 and 0 dBm", "extracted core"),
+    ("tm_error_mismatch", "Test-mode prediction error, 8 mismatch samples", "tt", "extracted core"),
+    ("tm01_offset", "IFP - IFN DC difference in TM=01", "", "extracted core"),
+    ("tm01_offset_mismatch", "IFP - IFN DC difference in TM=01, 8 mismatch samples", "tt", "extracted core"),
+    ("tm10_monitor", "TM=10 ATEST current against (I_LNA + I_MIX)/20", "ATEST at 1.2 V", "extracted core"),
+    ("tm10_bias_shift", "LNA current in TM=10 against TM=00", "", "extracted core"),
+    ("tm11_as_normal", "Conversion gain in TM=11 against TM=00", "", "extracted core"),
+    ("logic_bench", "Mode logic testbench failures", "every code and power-up", "RTL"),
+    ("flow_violations", "Mode logic routing violations", "stock OpenROAD flow", "routed gates"),
+    ("flow_slack_slow", "Mode logic worst slack, slow Liberty", "1.08 V, 125 C, 5% derate", "routed gates"),
+    ("flow_slack_fast", "Mode logic worst slack, fast Liberty", "1.32 V, -40 C, 5% derate", "routed gates"),
+]
+
+MODEL_STAGES = [
+    ("lna_gain_db", "LNA gain, source EMF to LNA output (dB)"),
+    ("lna_nf_db", "LNA noise figure (dB)"),
+    ("lna_iip3_dbm", "LNA IIP3 (dBm)"),
+    ("lna_zout_re_ohm", "LNA output resistance (ohm)"),
+    ("mix_gain_db", "Mixer and buffer gain, LNA output to IF (dB)"),
+    ("mix_nf_db", "Mixer and buffer DSB noise figure (dB)"),
+    ("mix_iip3_input_dbm", "Mixer and buffer IIP3, referred to RFIN (dBm)"),
+    ("gain_db", "Model conversion gain (dB)"),
+    ("transistor_gain_db", "Chain transient conversion gain (dB)"),
+    ("nf_dsb_db", "Model DSB noise figure (dB)"),
+    ("compression_db", "Model compression at -26 dBm (dB)"),
+    ("iip3_dbm", "Model cascade IIP3 (dBm)"),
+]
+
+
+def limits():
+    """Each row's bounds, from the included limits and the project's own rows."""
+    bounds = {}
+    for path in (ROOT / "signoff" / "rxfront.limits.toml", ROOT / "signoff" / "rxfront.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            parts = []
+            if "min" in row:
+                parts.append(f">= {row['min']:g}")
+            if "max" in row:
+                parts.append(f"<= {row['max']:g}")
+            if row.get("stretch") and row["name"].startswith("q1_"):
+                parts = ["recorded"]
+            bounds[row["name"]] = ", ".join(parts)
+    return bounds
+
+
+def characteristics(values):
+    bounds = limits()
+    body = []
+    for row, parameter, conditions, source in CHARACTERISTICS:
+        entries = [value for value in values if value["row"] == row]
+        if not entries:
+            sys.exit(f"error: row {row} has no figure in the run")
+        numbers = [float(value["value"]) for value in entries]
+        typical = [value["value"] for value in entries
+                   if value["where"] in ("tt", "tt lo_dbm=-10")]
+        body.append([parameter, conditions, f"{min(numbers):.4g}", f"{float(typical[0]):.4g}" if typical else "",
+                     f"{max(numbers):.4g}", entries[0]["unit"], bounds.get(row, ""), source])
+    return table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Simulated on"], body)
+
+
+def vce_summary(spec):
+    """Largest V_CE of each HBT group (parallel copies merged) in normal mode and in TM=01."""
+    worst = {}
+    for column, bench in enumerate(("conv", "testmode")):
+        for folder in runs(spec, bench):
+            for entry in read_csv(folder / "vce_peaks.csv"):
+                group = re.sub(r"_\d+$", "", entry["device"].removeprefix("xdut."))
+                value = float(entry["vce_max_v"])
+                slot = worst.setdefault(group, [None, None])
+                if slot[column] is None or value > slot[column][0]:
+                    slot[column] = (value, folder.name.replace("_lo_dbm_", " LO "))
+    body = [[group] + [f"{cell[0]:.3f} ({cell[1]})" for cell in slots] for group, slots in sorted(worst.items())]
+    return table(["HBT", "Normal mode, -26 dBm", "TM=01"], body)
+
+
+def printed_figures(path):
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and not line.startswith("note:"):
+            figures[name.strip()] = float(value)
+    if not figures:
+        sys.exit(f"error: no figures in {path}")
+    return figures
+
+
+def model_tables(spec, values):
+    stages = {}
+    for corner in CORNERS:
+        path = spec / "model" / corner / "command.log"
+        if not path.is_file():
+            sys.exit(f"error: {path} is missing")
+        stages[corner] = printed_figures(path)
+    body = [[label] + [f"{stages[c][key]:.2f}" for c in CORNERS] for key, label in MODEL_STAGES]
+    stage_table = table(["figure"] + CORNERS, body)
+
+    twotone = {}
+    for value in values:
+        if value["row"] == "iip3_transistors" and "sample" not in value["where"]:
+            corner, _, condition = value["where"].partition(" ")
+            twotone[(corner, condition)] = float(value["value"])
+    body = []
+    for corner in CORNERS:
+        model_iip3 = stages[corner]["iip3_dbm"]
+        low = twotone[(corner, "lo_dbm=-10")]
+        high = twotone[(corner, "lo_dbm=0")]
+        body.append([corner, f"{model_iip3:.2f}", f"{low:.2f}", f"{high:.2f}", f"{model_iip3 - low:+.2f}"])
+    comparison = table(["corner", "model", "twotone, LO -10 dBm", "twotone, LO 0 dBm", "model - twotone (LO -10 dBm)"], body)
+    return stage_table, comparison
+
+
+def fill(text, name, content):
+    """Replace the block between the generated markers of name."""
+    begin = f".. generated {name}: scripts/doc_tables.py, do not edit below\n"
+    end = f".. end of generated {name}\n"
+    start = text.find(begin)
+    stop = text.find(end)
+    if start < 0 or stop < start:
+        sys.exit(f"error: doc/datasheet.rst has no generated block {name}")
+    return text[:start + len(begin)] + "\n" + content + "\n" + text[stop:]
+
+
+def datasheet(spec, values, run):
+    path = ROOT / "doc" / "datasheet.rst"
+    text = path.read_text()
+    stage_table, comparison = model_tables(spec, values)
+    text = fill(text, "run", f"The tables marked as generated come from {run}.\n")
+    text = fill(text, "characteristics", characteristics(values))
+    text = fill(text, "vce", vce_summary(spec))
+    text = fill(text, "model stages", stage_table)
+    text = fill(text, "model iip3", comparison)
+    path.write_text(text)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default=str(ROOT / "build" / "signoff" / "rxfront" / "spec"))
@@ -131,7 +284,16 @@ def main():
     out += ["Test-mode prediction factors (dB)", "---------------------------------", "",
             table(["factor"] + CORNERS, body)]
 
+    # model stages
+    stage_table, comparison = model_tables(spec, values)
+    out += ["Model stages", "------------", "",
+            "The figures that the model bench prints at each corner, from its own block runs.", "",
+            stage_table,
+            "Model IIP3 against the twotone bench (dBm)", "------------------------------------------", "",
+            comparison]
+
     (ROOT / "doc" / "results.rst").write_text("\n".join(out))
+    datasheet(spec, values, args.run)
 
 
 if __name__ == "__main__":
