@@ -282,3 +282,20 @@ s11                 -12.11 dB (ss_hot)         not run (see above)
 The extracted core loses about 0.5 dB of gain and adds 0.4 dB of noise figure at
 the slow, hot end, mostly through the wiring capacitance across Q1, and its LNA
 two-port is less stable (mu 1.26 against 1.46) but still above 1.
+
+Model IIP3 optimistic with a wide tone spacing
+----------------------------------------------
+The model bench as first committed (commit 34120ed) ran its two-tone block runs with
+the tones 25 MHz apart, to halve the window, and drove the LNA at -30 dBm a tone. At
+ss_cold it read -8.39 dBm against -9.77 dBm from the twotone bench, which runs the
+whole circuit with the tones 10 MHz apart at -40 dBm a tone
+(``signoff sim signoff/rxfront.toml model`` at every corner). Two local changes of the
+bench at ss_cold, not committed, showed the causes. With the tones 10 MHz apart the
+model read -9.37 dBm, so about 1 dB came from the spacing alone: the bias networks
+filter a 25 MHz envelope more than a 10 MHz one. With the LNA then driven at -40 dBm a
+tone, its own intercept read 1.3 dB higher (-3.27 against -4.60 dBm), because fifth-order
+terms already count at -30 dBm. The bench now uses the twotone bench's spacing and
+level, so every block sees the envelope and the drive that it sees in the chain. It
+reads -8.97 dBm at ss_cold. The rest of the difference comes from cross terms between
+the stages that a split at the LNA output cannot see, and is discussed with the
+comparison table in the datasheet.
