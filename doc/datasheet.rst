@@ -141,20 +141,18 @@ circuit at the same frequencies and level:
 
 .. end of generated model iip3
 
-The model reads up to about 1.5 dB better than the whole circuit. The sum of 1/A^2
-assumes that the third-order products of the two stages add in phase, which is the
-worst case for them, so the difference does not come from the sum. It comes from
-what the split leaves out. In the chain, the LNA output carries second-order products
-as well (the 10 MHz envelope and the 4.9 GHz sum), and the mixer's own second-order
-terms mix them with the tones back onto the IM3 frequencies. Each block run sees only
-one stage's nonlinearity, so these cross terms are missing. The block intercepts also
-depend on the drive. A run of the model bench at ss_cold with the LNA two-tone at
--30 dBm a tone, as a local change that was not committed, read the LNA's IIP3 1.3 dB
-lower than at -40 dBm, because fifth-order terms already count there. With the tones
-25 MHz apart, a second local run, the model read 1 dB better still, because the bias
-networks filter a faster envelope. The model bench therefore uses the twotone bench's
-spacing and level. The IIP3 row is judged on the model as the specification asks, and
-the whole circuit is held to the same -15 dBm by the project's row iip3_transistors.
+The model reads from 0.1 dB below to 0.8 dB above the whole circuit, and is the
+higher one at five corners of six. The sum of 1/A^2 assumes that the third-order
+products of the two stages add in phase, which is the worst case for them, so the
+difference does not come from the sum. It comes from what the split leaves out. In the
+chain the LNA output carries second-order products as well (the 10 MHz envelope and
+the 4.9 GHz sum), and the mixer's own second-order terms mix them with the tones back
+onto the IM3 frequencies. Each block run sees one stage's nonlinearity only, so these
+cross terms are missing. The block intercepts also depend on the drive and on the
+envelope, which is why the model bench uses the twotone bench's tones and level
+(*Design notes*, "Model IIP3 optimistic with a wide tone spacing"). The row iip3 is
+judged on the model, and the whole circuit is held to the same -15 dBm by the
+project's row iip3_transistors.
 
 Test-mode constants
 -------------------

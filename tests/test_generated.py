@@ -24,6 +24,7 @@ def test_fault_patches_apply(tmp_path):
     import shutil
 
     for patch in sorted((ROOT / "tests" / "faults").glob("*.patch")):
+        assert patch.read_text().startswith("Deliberate test bug"), f"{patch.name}: no test-bug header"
         copy = tmp_path / patch.stem
         touched = [line.split()[1][2:] for line in patch.read_text().splitlines() if line.startswith("+++ b/")]
         assert touched, f"{patch.name}: no file to patch"
