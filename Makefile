@@ -5,10 +5,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 CORE_GDS := build/core.gds
 
-DEPS := numpy scipy scikit-rf pytest klayout
+DEPS := numpy scipy scikit-rf pytest klayout matplotlib
 
 .PHONY: help all deps netlists layout rules check-generated pytest signoff test typical pending \
-	constants crossings twotone-slope plots
+	constants crossings twotone-slope plots sweeps sweep-iip3 sweep-lo sweep-rf sweep-s11 sweep-nf sweep-twotone
 
 help:
 	@echo "make test           what CI runs: packages, generated files, pytest, signoff on every configuration, pending list"
@@ -21,6 +21,13 @@ help:
 	@echo "make constants      re-freeze the test-mode constants from the typical corner"
 	@echo "make crossings      each block's shortest bench at the crossings, into doc/crossings.rst (outside CI)"
 	@echo "make twotone-slope  IM3 slope over a 10 dB step at tt and ff_cold (outside CI)"
+	@echo "make sweep-iip3     cascade IIP3 across 2.4 to 2.5 GHz at every corner, into doc/sweeps/ (outside CI)"
+	@echo "make sweep-lo       conversion gain against LO power, -10 to 0 dBm, at every corner (outside CI)"
+	@echo "make sweep-rf       conversion gain across 2.4 to 2.5 GHz at every corner (outside CI)"
+	@echo "make sweep-s11      S11 curve across 2.4 to 2.5 GHz at every corner (outside CI)"
+	@echo "make sweep-nf       DSB noise figure at every corner and both LO levels (outside CI)"
+	@echo "make sweep-twotone  two-tone output and IM3 against tone level at tt (outside CI)"
+	@echo "make sweeps         every sweep above, one after another, then doc/sweeps.rst"
 	@echo "make plots          the core's layout picture, doc/core_layout.png"
 
 all: netlists
@@ -72,6 +79,14 @@ crossings: layout
 
 twotone-slope: layout
 	$(PYTHON) scripts/twotone_slope.py
+
+SWEEPS := iip3 lo rf s11 nf twotone
+
+$(addprefix sweep-,$(SWEEPS)): sweep-%: layout
+	$(PYTHON) scripts/sweeps.py $*
+
+sweeps: layout
+	$(PYTHON) scripts/sweeps.py s11 twotone nf lo rf iip3
 
 plots: layout
 	$(KLAYOUT_PYTHON) scripts/plot_core_layout.py $(CORE_GDS) doc/core_layout.png

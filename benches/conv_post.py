@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT / "src"))
 from akebi_rxfront import gain, vce, waveform  # noqa: E402
 
 WINDOW = (20e-9, 40e-9)
-F_IF = 250e6
+F_LO = 2.2e9
+F_IF = float(os.environ.get("SIGNOFF_FRF_MHZ", "2450")) * 1e6 - F_LO
 
 run = Path(os.environ["SIGNOFF_DIR"])
 small = waveform.read_named_table(run / "if_small.txt")

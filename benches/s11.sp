@@ -69,6 +69,9 @@ let gamma = (zin - 50)/(zin + 50)
 let s11 = db(gamma)
 let s11_worst = vecmax(s11)
 echo "s11_db = $&s11_worst"
+set wr_vecnames
+set wr_singlescale
+wrdata s11_curve.txt s11
 
 * noise factor at nine source impedances for the noise parameter fit
 shell rm -f noise_points.txt

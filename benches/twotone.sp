@@ -9,6 +9,8 @@ twotone: input-referred IIP3 of the whole front end, two tones 10 MHz apart
 * tone level, dBm available a tone
 .param ptone = -40
 .param atone = {2*sqrt(2*50*1e-3*10**(ptone/10))}
+* lower tone in MHz, with the upper one 10 MHz above it
+.param frf_mhz = 2450
 
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
@@ -16,8 +18,8 @@ vtm0 tm0 0 0
 vtm1 tm1 0 0
 
 * two tones in series behind one 50 ohm source resistance
-vrf1 rfsrc rfmid dc 0 sin(0 {atone} 2.45g)
-vrf2 rfmid 0 dc 0 sin(0 {atone} 2.46g)
+vrf1 rfsrc rfmid dc 0 sin(0 {atone} {frf_mhz*1e6})
+vrf2 rfmid 0 dc 0 sin(0 {atone} {(frf_mhz+10)*1e6})
 rrf rfsrc rfin 50
 
 .save v(ifp) v(ifn)

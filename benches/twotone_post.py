@@ -9,7 +9,9 @@ sys.path.insert(0, str(ROOT / "src"))
 from akebi_rxfront import gain, waveform  # noqa: E402
 
 WINDOW = (20e-9, 120e-9)
-IF_TONES = (250e6, 260e6)
+F_LO = 2.2e9
+F_IF = float(os.environ.get("SIGNOFF_FRF_MHZ", "2450")) * 1e6 - F_LO
+IF_TONES = (F_IF, F_IF + 10e6)
 
 run = Path(os.environ["SIGNOFF_DIR"])
 tone_dbm = float(os.environ.get("SIGNOFF_PTONE", "-40"))

@@ -1,0 +1,472 @@
+#!/usr/bin/env python3
+"""Sweeps of the front end outside CI, recorded in doc/sweeps/ and doc/sweeps.rst."""
+import argparse
+import csv
+import itertools
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/rxfront.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_bcs_hot")
+RECORDS = ROOT / "doc" / "sweeps"
+REPORT = ROOT / "doc" / "sweeps.rst"
+LO_MHZ = 2200
+
+
+class Run:
+    """One signoff sim call: a bench at some corners over the product of its parameters."""
+
+    def __init__(self, bench, corners, at):
+        self.bench = bench
+        self.corners = corners
+        self.at = at
+
+    def command(self, out, cores):
+        words = ["signoff", "sim", CONFIG, self.bench, "--corner", ",".join(self.corners), "--samples", "0"]
+        for name, values in self.at.items():
+            words += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
+        return words + ["-j", str(cores), "--out", out]
+
+    def points(self):
+        names = list(self.at)
+        for corner in self.corners:
+            for values in itertools.product(*self.at.values()):
+                yield corner, dict(zip(names, values))
+
+
+class Sweep:
+    def __init__(self, name, title, runs, figures, curve=None):
+        self.name = name
+        self.title = title
+        self.runs = runs
+        self.figures = figures
+        self.curve = curve
+
+    @property
+    def target(self):
+        return f"make sweep-{self.name}"
+
+    @property
+    def parameters(self):
+        names = []
+        for run in self.runs:
+            names += [name for name in run.at if name not in names]
+        return names
+
+
+IIP3_MHZ = (2400, 2420, 2450, 2470, 2490)
+RF_MHZ = (2400, 2450, 2500)
+LO_DBM = (-10, -8, -6, -4, -2, 0)
+TONE_DBM = (-50, -45, -40, -35, -30)
+
+SWEEPS = {
+    "iip3": Sweep(
+        "iip3", "Cascade IIP3 across the band",
+        [Run("twotone", CORNERS, {"frf_mhz": IIP3_MHZ, "lo_dbm": (-10,)}),
+         Run("twotone", ("tt",), {"frf_mhz": IIP3_MHZ, "lo_dbm": (0,)})],
+        ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "gain_db")),
+    "lo": Sweep(
+        "lo", "Conversion gain against LO power",
+        [Run("conv", CORNERS, {"lo_dbm": LO_DBM})],
+        ("gain_db", "compression_db", "vce_max_v")),
+    "rf": Sweep(
+        "rf", "Conversion gain across the band",
+        [Run("conv", CORNERS, {"frf_mhz": RF_MHZ, "lo_dbm": (-10,)})],
+        ("gain_db", "compression_db", "vce_max_v")),
+    "s11": Sweep(
+        "s11", "Input match across the band",
+        [Run("s11", CORNERS, {})],
+        ("s11_db",), curve="s11_curve.txt"),
+    "nf": Sweep(
+        "nf", "Noise figure by corner",
+        [Run("noise", CORNERS, {"lo_dbm": (-10, 0)})],
+        ("nf_dsb_db", "nf_lna_db", "nf_mix_dsb_db", "mix_gain_db")),
+    "twotone": Sweep(
+        "twotone", "Two-tone output against input level",
+        [Run("twotone", ("tt",), {"ptone": TONE_DBM, "lo_dbm": (-10,)})],
+        ("fundamental_dbv", "im3_dbv", "iip3_dbm", "gain_db")),
+}
+
+
+# signoff's printed lines
+
+def parse_line(line, bench):
+    """One point of a signoff sim line: (corner, conditions, figures or None, reason).
+
+    A line reads "BENCH CORNER NAME=VALUE ...: FIGURE=VALUE, ..." for a point that ran,
+    or gives the reason in place of the figures for one that failed. Any other line
+    of the bench is an error, and so is a figure that is not a number.
+    """
+    head, separator, rest = line.partition(": ")
+    words = head.split()
+    if not separator or len(words) < 2 or words[0] != bench:
+        raise ValueError(f"not a line of bench {bench}: {line!r}")
+    corner = words[1]
+    conditions = {}
+    for word in words[2:]:
+        name, equals, value = word.partition("=")
+        if not equals or not name:
+            raise ValueError(f"condition {word!r} in {line!r}")
+        conditions[name] = float(value)
+    items = rest.split(", ")
+    if not all(re.fullmatch(r"[A-Za-z_]\w*=\S+", item) for item in items):
+        return corner, conditions, None, rest.split("; see ")[0].strip()
+    figures = {}
+    for item in items:
+        name, _, value = item.partition("=")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ValueError(f"figure {item!r} is not a number in {line!r}") from None
+    return corner, conditions, figures, ""
+
+
+def read_points(text, bench):
+    """Every point line of one signoff sim output, keyed by (corner, conditions)."""
+    points = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != bench or words[1] not in CORNERS:
+            continue
+        if line.partition(": ")[0].split()[-1] == "mismatch":
+            continue
+        corner, conditions, figures, reason = parse_line(line, bench)
+        key = (corner, tuple(sorted(conditions.items())))
+        if key in points:
+            raise ValueError(f"point printed twice: {line!r}")
+        points[key] = (figures, reason)
+    return points
+
+
+def run_folder(out, bench, corner, conditions):
+    suffix = "".join(f"_{name}_{float(value)}" for name, value in sorted(conditions.items()))
+    return ROOT / out / "spec" / bench / f"{corner}{suffix}"
+
+
+def read_curve(path):
+    """Frequency (MHz) and value columns of a wrdata file with a header line."""
+    if not path.is_file():
+        raise ValueError(f"{path.name} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or len(lines[0]) != 2:
+        raise ValueError(f"{path.name}: no header and data")
+    rows = []
+    for fields in lines[1:]:
+        if len(fields) != 2:
+            raise ValueError(f"{path.name}: {len(fields)} columns in a data line")
+        rows.append((float(fields[0]) / 1e6, float(fields[1])))
+    return rows
+
+
+# running
+
+def commit():
+    """The commit that runs, refused where the tree outside doc/ differs from it."""
+    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                           cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    if state.strip():
+        sys.exit("error: the tree has uncommitted changes outside doc/; commit them so the record names its run")
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout.strip()
+
+
+def sweep_rows(sweep, cores):
+    rows = []
+    commands = []
+    for index, run in enumerate(sweep.runs):
+        out = f"build/sweeps/{sweep.name}_{index}"
+        command = run.command(out, cores)
+        commands.append(" ".join(command[:-4]))
+        start = time.monotonic()
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        print(f"{' '.join(command)}: exit {done.returncode} after {time.monotonic() - start:.0f} s", flush=True)
+        (ROOT / out).mkdir(parents=True, exist_ok=True)
+        (ROOT / out / "sweep.log").write_text(done.stdout + done.stderr)
+        try:
+            printed = read_points(done.stdout, run.bench)
+        except ValueError as error:
+            sys.exit(f"error: {sweep.name}: {error}")
+        for corner, conditions in run.points():
+            key = (corner, tuple(sorted((name, float(value)) for name, value in conditions.items())))
+            figures, reason = printed.get(key, (None, f"no line for this point (signoff sim exited {done.returncode})"))
+            if figures is not None:
+                missing = [name for name in sweep.figures if name not in figures]
+                if missing:
+                    figures, reason = None, f"not printed: {', '.join(missing)}"
+            row = {"corner": corner, **{name: f"{value:g}" for name, value in conditions.items()}}
+            if sweep.curve and figures is not None:
+                try:
+                    curve = read_curve(run_folder(out, run.bench, corner, conditions) / sweep.curve)
+                except ValueError as error:
+                    figures, reason = None, str(error)
+            if figures is None:
+                rows.append({**row, "status": "failed", "reason": reason})
+            elif sweep.curve:
+                for freq_mhz, value in curve:
+                    rows.append({**row, "freq_mhz": f"{freq_mhz:g}", "curve": f"{value:.4f}",
+                                 **{name: f"{figures[name]:g}" for name in sweep.figures},
+                                 "status": "ok", "reason": ""})
+            else:
+                rows.append({**row, **{name: f"{figures[name]:g}" for name in sweep.figures},
+                             "status": "ok", "reason": ""})
+    return rows, commands
+
+
+def columns(sweep):
+    extra = ["freq_mhz", "curve"] if sweep.curve else []
+    return ["corner", *sweep.parameters, *extra, *sweep.figures, "status", "reason"]
+
+
+def write_record(sweep, rows, commands, revision):
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    path = RECORDS / f"{sweep.name}.csv"
+    with path.open("w", newline="") as stream:
+        stream.write(f"# Generated by scripts/sweeps.py ({sweep.target}) at commit {revision}; do not edit.\n")
+        for command in commands:
+            stream.write(f"# {command}\n")
+        writer = csv.DictWriter(stream, columns(sweep), restval="", lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+# records
+
+def read_record(path):
+    """Commit, commands and rows of a sweep record."""
+    if not path.is_file():
+        raise ValueError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    match = re.fullmatch(r"# Generated by scripts/sweeps\.py \(make sweep-\w+\) at commit (\w+); do not edit\.",
+                         lines[0] if lines else "")
+    if not match:
+        raise ValueError(f"{path}: first line is not the generator's")
+    commands = []
+    body = 1
+    while body < len(lines) and lines[body].startswith("# "):
+        commands.append(lines[body][2:])
+        body += 1
+    rows = list(csv.DictReader(lines[body:]))
+    if not commands or not rows:
+        raise ValueError(f"{path}: no command or no rows")
+    for number, row in enumerate(rows, start=body + 2):
+        if None in row or None in row.values() or row.get("status") not in ("ok", "failed"):
+            raise ValueError(f"{path}:{number}: garbled row")
+    return match.group(1), commands, rows
+
+
+def number(row, name):
+    return float(row[name])
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(header), rule, *[line(row) for row in rows], rule, ""]
+
+
+def pivot(rows, figure, column, row_key=lambda row: row["corner"], digits=2):
+    """Table of figure with one line per row_key and one column per value of column."""
+    keys = list(dict.fromkeys(row_key(row) for row in rows))
+    values = sorted({float(row[column]) for row in rows if row[column]})
+    cells = {}
+    for row in rows:
+        if not row[column]:
+            cells.update({(row_key(row), value): "failed" for value in values})
+            continue
+        cell = f"{number(row, figure):.{digits}f}" if row["status"] == "ok" else "failed"
+        cells[(row_key(row), float(row[column]))] = cell
+    body = [[key, *[cells.get((key, value), "") for value in values]] for key in keys]
+    return [f"{value:g}" for value in values], body
+
+
+def failures(rows, parameters):
+    lines = []
+    for row in rows:
+        if row["status"] == "failed":
+            where = " ".join([row["corner"], *[f"{name}={row[name]}" for name in parameters if row.get(name)]])
+            lines.append(f"- {where}: {row['reason']}")
+    if lines:
+        return ["These points failed and have no figure:", "", *lines, ""]
+    return []
+
+
+def extreme(rows, figure, worst_is_low):
+    done = [row for row in rows if row["status"] == "ok"]
+    if not done:
+        return None, None
+    ordered = sorted(done, key=lambda row: number(row, figure))
+    return (ordered[0], ordered[-1]) if worst_is_low else (ordered[-1], ordered[0])
+
+
+def where(row, parameters):
+    words = [row["corner"]]
+    for name in parameters:
+        if row.get(name):
+            words.append({"frf_mhz": f"{row[name]} MHz", "lo_dbm": f"LO {row[name]} dBm",
+                          "ptone": f"{row[name]} dBm a tone", "freq_mhz": f"{row[name]} MHz"}[name])
+    return ", ".join(words)
+
+
+def section_iip3(rows):
+    lines = []
+    for lo_dbm in sorted({row["lo_dbm"] for row in rows}, key=float, reverse=False):
+        part = [row for row in rows if row["lo_dbm"] == lo_dbm]
+        header, body = pivot(part, "iip3_dbm", "frf_mhz")
+        lines += [f"IIP3 in dBm at LO {lo_dbm} dBm, by lower tone frequency in MHz:", "",
+                  *rst_table(["corner", *header], body)]
+    worst, best = extreme(rows, "iip3_dbm", worst_is_low=True)
+    if worst:
+        lines += [f"IIP3 is lowest at {where(worst, ['frf_mhz', 'lo_dbm'])} ({number(worst, 'iip3_dbm'):.2f} dBm) "
+                  f"and highest at {where(best, ['frf_mhz', 'lo_dbm'])} ({number(best, 'iip3_dbm'):.2f} dBm), "
+                  "against a limit of at least -15 dBm.", ""]
+    return lines
+
+
+def section_gain(rows, column, label):
+    header, body = pivot(rows, "gain_db", column)
+    lines = [f"Conversion gain in dB, by {label}:", "", *rst_table(["corner", *header], body)]
+    worst, best = extreme(rows, "gain_db", worst_is_low=True)
+    if worst:
+        spans = []
+        for corner in CORNERS:
+            gains = [number(row, "gain_db") for row in rows if row["corner"] == corner and row["status"] == "ok"]
+            if gains:
+                spans.append(max(gains) - min(gains))
+        lines += [f"Gain is lowest at {where(worst, [column, 'lo_dbm'])} ({number(worst, 'gain_db'):.2f} dB) and "
+                  f"highest at {where(best, [column, 'lo_dbm'])} ({number(best, 'gain_db'):.2f} dB), against a limit "
+                  f"of at least 16 dB. At any one corner it moves by at most {max(spans):.2f} dB over the {label}.", ""]
+        compression = max(number(row, "compression_db") for row in rows if row["status"] == "ok")
+        vce = max(number(row, "vce_max_v") for row in rows if row["status"] == "ok")
+        lines += [f"Compression at -26 dBm stays at or below {compression:.3f} dB and the largest V_CE at "
+                  f"{vce:.3f} V over these points.", ""]
+    return lines
+
+
+def section_s11(rows):
+    done = [row for row in rows if row["status"] == "ok"]
+    header, body = pivot(rows, "curve", "freq_mhz", digits=1)
+    keep = [index for index, value in enumerate(header) if float(value) % 20 == 0 or float(value) == 2450]
+    header = [header[index] for index in keep]
+    body = [[line[0], *[line[1 + index] for index in keep]] for line in body]
+    lines = ["S11 in dB, by frequency in MHz (21 points from 2400 to 2500 MHz are recorded, every fourth "
+             "is shown):", "", *rst_table(["corner", *header], body)]
+    if done:
+        worst, best = extreme(done, "curve", worst_is_low=False)
+        lines += [f"The match is worst at {where(worst, ['freq_mhz'])} ({number(worst, 'curve'):.1f} dB) and best "
+                  f"at {where(best, ['freq_mhz'])} ({number(best, 'curve'):.1f} dB), against a limit of at most "
+                  "-7 dB and a stretch of -10 dB at typical.", ""]
+    return lines
+
+
+def section_nf(rows):
+    header, body = pivot(rows, "nf_dsb_db", "lo_dbm")
+    lines = ["DSB noise figure in dB, by LO power in dBm:", "", *rst_table(["corner", *header], body)]
+    worst, best = extreme(rows, "nf_dsb_db", worst_is_low=False)
+    if worst:
+        lines += [f"The noise figure is highest at {where(worst, ['lo_dbm'])} ({number(worst, 'nf_dsb_db'):.2f} dB) "
+                  f"and lowest at {where(best, ['lo_dbm'])} ({number(best, 'nf_dsb_db'):.2f} dB), against a limit "
+                  "of at most 5.5 dB and a stretch of 4.0 dB at typical.", ""]
+    return lines
+
+
+def section_twotone(rows):
+    body = []
+    for row in rows:
+        if row["status"] == "ok":
+            body.append([row["ptone"], f"{number(row, 'fundamental_dbv'):.2f}", f"{number(row, 'im3_dbv'):.2f}",
+                         f"{number(row, 'iip3_dbm'):.2f}"])
+        else:
+            body.append([row["ptone"], "failed", "failed", "failed"])
+    lines = ["Output tone and IM3 at tt and LO -10 dBm, in dBV (peak, differential at the IF load):", "",
+             *rst_table(["dBm a tone", "fundamental", "IM3", "IIP3 (dBm)"], body)]
+    done = [row for row in rows if row["status"] == "ok"]
+    if len(done) >= 2:
+        low, high = done[0], done[-1]
+        step = number(high, "ptone") - number(low, "ptone")
+        im3 = (number(high, "im3_dbv") - number(low, "im3_dbv")) / step
+        fundamental = (number(high, "fundamental_dbv") - number(low, "fundamental_dbv")) / step
+        lines += [f"From {low['ptone']} to {high['ptone']} dBm a tone the fundamental rises {fundamental:.2f} dB/dB "
+                  f"and IM3 {im3:.2f} dB/dB.", ""]
+    return lines
+
+
+SECTIONS = {
+    "iip3": section_iip3,
+    "lo": lambda rows: section_gain(rows, "lo_dbm", "LO power in dBm"),
+    "rf": lambda rows: section_gain(rows, "frf_mhz", "RF frequency in MHz"),
+    "s11": section_s11,
+    "nf": section_nf,
+    "twotone": section_twotone,
+}
+
+NOTES = {
+    "iip3": "Two tones 10 MHz apart at -40 dBm each, the lower one at the frequency shown, so both lie "
+            "within 2.4 to 2.5 GHz. The LO stays at 2.2 GHz, so the IF tones move from 200 to 290 MHz. "
+            "The 100 ns FFT window holds whole periods of every tone on the 10 MHz grid.",
+    "lo": "Conversion gain at 2.45 GHz and -46 dBm, compression against -26 dBm, as in the conv bench.",
+    "rf": "The conv bench reads its IF tone over a 20 ns window, which holds whole periods only on a "
+          "50 MHz grid, so the band is covered at 2.40, 2.45 and 2.50 GHz (IF 200, 250 and 300 MHz).",
+    "s11": "The s11 bench's AC analysis, 21 points from 2.4 to 2.5 GHz at LO -10 dBm.",
+    "nf": "The noise bench's swept-DC-LO estimate at 2.45 GHz.",
+    "twotone": "The twotone bench at 2.45 and 2.46 GHz. The plot extrapolates the fundamental at 1 dB/dB and "
+               "IM3 at 3 dB/dB from the -40 dBm point, which is where the IIP3 row is read.",
+}
+
+
+def write_report():
+    lines = [
+        ".. Generated by scripts/sweeps.py from doc/sweeps/*.csv; do not edit.",
+        "",
+        "Sweeps",
+        "======",
+        "",
+        "These sweeps run outside CI with the make targets named below. Each one calls signoff sim",
+        f"on {CONFIG} at the configuration's corners, with the core extracted from its layout (the",
+        "netlist of every figure here is the extracted core, with the limiter, IF buffer, test mode",
+        "and inductors as schematics). Every point is recorded in doc/sweeps/, a failed one with",
+        "its reason. The plots in doc/ are drawn from these records by ``make plots``.",
+        "",
+    ]
+    for name, sweep in SWEEPS.items():
+        path = RECORDS / f"{name}.csv"
+        lines += [sweep.title, "-" * len(sweep.title), ""]
+        if not path.is_file():
+            lines += [f"Not run yet ({sweep.target}).", ""]
+            continue
+        revision, commands, rows = read_record(path)
+        lines += [f"Run with ``{sweep.target}`` at commit {revision}, netlist extracted core::", ""]
+        lines += [f"    {command}" for command in commands] + [""]
+        lines += [NOTES[name], ""]
+        lines += SECTIONS[name](rows)
+        lines += failures(rows, sweep.parameters)
+    REPORT.write_text("\n".join(lines).rstrip() + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sweeps", nargs="*", help=f"sweeps to run, of {', '.join(SWEEPS)}; none rewrites the report")
+    parser.add_argument("-j", "--cores", type=int, default=3, help="cores for each signoff sim")
+    args = parser.parse_args()
+    unknown = [name for name in args.sweeps if name not in SWEEPS]
+    if unknown:
+        parser.error(f"no sweep {', '.join(unknown)}")
+    failed = 0
+    if args.sweeps:
+        revision = commit()
+        for name in args.sweeps:
+            rows, commands = sweep_rows(SWEEPS[name], args.cores)
+            print(f"wrote {write_record(SWEEPS[name], rows, commands, revision).relative_to(ROOT)}", flush=True)
+            failed += sum(row["status"] == "failed" for row in rows)
+    write_report()
+    if failed:
+        sys.exit(f"error: {failed} points failed, listed in {REPORT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
