@@ -14,7 +14,8 @@ CONFIG = "signoff/rxfront.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_bcs_hot")
 RECORDS = ROOT / "doc" / "sweeps"
 REPORT = ROOT / "doc" / "sweeps.rst"
-LO_MHZ = 2200
+# printed figures have five digits
+CURVE_TOLERANCE = 0.01
 
 
 class Run:
@@ -129,10 +130,8 @@ def read_points(text, bench):
     """Every point line of one signoff sim output, keyed by (corner, conditions)."""
     points = {}
     for line in text.splitlines():
-        words = line.split()
-        if len(words) < 2 or words[0] != bench or words[1] not in CORNERS:
-            continue
-        if line.partition(": ")[0].split()[-1] == "mismatch":
+        words = line.partition(": ")[0].split()
+        if len(words) < 2 or words[0] != bench or words[1] not in CORNERS or words[-1] == "mismatch":
             continue
         corner, conditions, figures, reason = parse_line(line, bench)
         key = (corner, tuple(sorted(conditions.items())))
@@ -140,6 +139,17 @@ def read_points(text, bench):
             raise ValueError(f"point printed twice: {line!r}")
         points[key] = (figures, reason)
     return points
+
+
+def point_result(printed, corner, conditions, names, exit_code):
+    """Figures and reason of one expected point; a point that printed nothing has failed."""
+    key = (corner, tuple(sorted((name, float(value)) for name, value in conditions.items())))
+    figures, reason = printed.get(key, (None, f"no line for this point (signoff sim exited {exit_code})"))
+    if figures is not None:
+        missing = [name for name in names if name not in figures]
+        if missing:
+            return None, f"not printed: {', '.join(missing)}"
+    return figures, reason
 
 
 def run_folder(out, bench, corner, conditions):
@@ -191,18 +201,17 @@ def sweep_rows(sweep, cores):
         except ValueError as error:
             sys.exit(f"error: {sweep.name}: {error}")
         for corner, conditions in run.points():
-            key = (corner, tuple(sorted((name, float(value)) for name, value in conditions.items())))
-            figures, reason = printed.get(key, (None, f"no line for this point (signoff sim exited {done.returncode})"))
-            if figures is not None:
-                missing = [name for name in sweep.figures if name not in figures]
-                if missing:
-                    figures, reason = None, f"not printed: {', '.join(missing)}"
+            figures, reason = point_result(printed, corner, conditions, sweep.figures, done.returncode)
             row = {"corner": corner, **{name: f"{value:g}" for name, value in conditions.items()}}
             if sweep.curve and figures is not None:
                 try:
                     curve = read_curve(run_folder(out, run.bench, corner, conditions) / sweep.curve)
                 except ValueError as error:
                     figures, reason = None, str(error)
+                else:
+                    peak = max(value for _, value in curve)
+                    if abs(peak - figures[sweep.figures[0]]) > CURVE_TOLERANCE:
+                        figures, reason = None, f"curve peaks at {peak:.3f}, not at the printed {sweep.figures[0]}"
             if figures is None:
                 rows.append({**row, "status": "failed", "reason": reason})
             elif sweep.curve:
@@ -354,8 +363,8 @@ def section_s11(rows):
     keep = [index for index, value in enumerate(header) if float(value) % 20 == 0 or float(value) == 2450]
     header = [header[index] for index in keep]
     body = [[line[0], *[line[1 + index] for index in keep]] for line in body]
-    lines = ["S11 in dB, by frequency in MHz (21 points from 2400 to 2500 MHz are recorded, every fourth "
-             "is shown):", "", *rst_table(["corner", *header], body)]
+    lines = ["S11 in dB, by frequency in MHz (21 points from 2400 to 2500 MHz are recorded in "
+             "doc/sweeps/s11.csv, seven are shown):", "", *rst_table(["corner", *header], body)]
     if done:
         worst, best = extreme(done, "curve", worst_is_low=False)
         lines += [f"The match is worst at {where(worst, ['freq_mhz'])} ({number(worst, 'curve'):.1f} dB) and best "
