@@ -28,7 +28,7 @@ help:
 	@echo "make sweep-nf       DSB noise figure at every corner and both LO levels (outside CI)"
 	@echo "make sweep-twotone  two-tone output and IM3 against tone level at tt (outside CI)"
 	@echo "make sweeps         every sweep above, one after another, then doc/sweeps.rst"
-	@echo "make plots          the core's layout picture, doc/core_layout.png"
+	@echo "make plots          the core's layout picture, and the sweep plots doc/sweep_*.png from doc/sweeps/"
 
 all: netlists
 
@@ -90,3 +90,4 @@ sweeps: layout
 
 plots: layout
 	$(KLAYOUT_PYTHON) scripts/plot_core_layout.py $(CORE_GDS) doc/core_layout.png
+	$(PYTHON) scripts/plot_datasheet.py

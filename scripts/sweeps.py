@@ -52,6 +52,10 @@ class Sweep:
         return f"make sweep-{self.name}"
 
     @property
+    def plot(self):
+        return f"doc/sweep_{self.name}.png"
+
+    @property
     def parameters(self):
         names = []
         for run in self.runs:
@@ -245,6 +249,19 @@ def write_record(sweep, rows, commands, revision):
 
 # records
 
+def third_order_intercept(p_in_dbm, fundamental_dbv, im3_dbv):
+    """Input and output third-order intercept from one two-tone point.
+
+    The fundamental rises 1 dB/dB and IM3 3 dB/dB, so they meet (fundamental - IM3)/2
+    above the input level. Returns (IIP3 in dBm, OIP3 in the output's unit).
+    """
+    gap = fundamental_dbv - im3_dbv
+    if gap <= 0:
+        raise ValueError(f"IM3 ({im3_dbv} dBV) is not below the fundamental ({fundamental_dbv} dBV)")
+    iip3 = p_in_dbm + gap / 2
+    return iip3, fundamental_dbv + gap / 2
+
+
 def read_record(path):
     """Commit, commands and rows of a sweep record."""
     if not path.is_file():
@@ -394,14 +411,22 @@ def section_twotone(rows):
             body.append([row["ptone"], "failed", "failed", "failed"])
     lines = ["Output tone and IM3 at tt and LO -10 dBm, in dBV (peak, differential at the IF load):", "",
              *rst_table(["dBm a tone", "fundamental", "IM3", "IIP3 (dBm)"], body)]
-    done = [row for row in rows if row["status"] == "ok"]
-    if len(done) >= 2:
-        low, high = done[0], done[-1]
-        step = number(high, "ptone") - number(low, "ptone")
-        im3 = (number(high, "im3_dbv") - number(low, "im3_dbv")) / step
-        fundamental = (number(high, "fundamental_dbv") - number(low, "fundamental_dbv")) / step
-        lines += [f"From {low['ptone']} to {high['ptone']} dBm a tone the fundamental rises {fundamental:.2f} dB/dB "
-                  f"and IM3 {im3:.2f} dB/dB.", ""]
+    done = {number(row, "ptone"): row for row in rows if row["status"] == "ok"}
+    slopes = []
+    levels = sorted(done)
+    for low, high in zip(levels[::2], levels[2::2]):
+        step = high - low
+        im3 = (number(done[high], "im3_dbv") - number(done[low], "im3_dbv")) / step
+        fundamental = (number(done[high], "fundamental_dbv") - number(done[low], "fundamental_dbv")) / step
+        slopes.append(f"{fundamental:.2f} and {im3:.2f} dB/dB from {low:g} to {high:g} dBm")
+    if slopes:
+        lines += ["The fundamental and IM3 rise " + ", and ".join(slopes) + " a tone.", ""]
+    if -40 in done:
+        anchor = done[-40]
+        iip3, _ = third_order_intercept(-40, number(anchor, "fundamental_dbv"), number(anchor, "im3_dbv"))
+        lines += [f"Extrapolated from -40 dBm, the fundamental and the larger IM3 product meet at {iip3:.2f} dBm "
+                  f"a tone, and the bench's IIP3 there (the worse of the two sides) is "
+                  f"{number(anchor, 'iip3_dbm'):.2f} dBm.", ""]
     return lines
 
 
@@ -435,11 +460,12 @@ def write_report():
         "Sweeps",
         "======",
         "",
-        "These sweeps run outside CI with the make targets named below. Each one calls signoff sim",
-        f"on {CONFIG} at the configuration's corners, with the core extracted from its layout (the",
-        "netlist of every figure here is the extracted core, with the limiter, IF buffer, test mode",
-        "and inductors as schematics). Every point is recorded in doc/sweeps/, a failed one with",
-        "its reason. The plots in doc/ are drawn from these records by ``make plots``.",
+        "These sweeps run outside CI, each from its own make target, and scripts/sweeps.py writes",
+        "this page from their records in doc/sweeps/. Every point is a ``signoff sim`` run of",
+        f"{CONFIG} with the core extracted from its layout (the limiter, IF buffer, test mode and",
+        "inductors are schematics), at the configuration's corners: tt, ss_cold, ss_hot, ff_cold,",
+        "ff_hot and the project's own ss_bcs_hot. A point that failed stays in its record with the",
+        "reason. ``make plots`` draws the figure named in each section from the same records.",
         "",
     ]
     for name, sweep in SWEEPS.items():
@@ -451,7 +477,7 @@ def write_report():
         revision, commands, rows = read_record(path)
         lines += [f"Run with ``{sweep.target}`` at commit {revision}, netlist extracted core::", ""]
         lines += [f"    {command}" for command in commands] + [""]
-        lines += [NOTES[name], ""]
+        lines += [NOTES[name], f"The plot is {sweep.plot}.", ""]
         lines += SECTIONS[name](rows)
         lines += failures(rows, sweep.parameters)
     REPORT.write_text("\n".join(lines).rstrip() + "\n")

@@ -94,15 +94,15 @@ def test_bad_record_fails(sweeps, cases, name):
 
 # plot arithmetic
 
-def test_intercept(plots):
-    iip3, oip3 = plots.third_order_intercept(-40, -30, -90)
+def test_intercept(sweeps):
+    iip3, oip3 = sweeps.third_order_intercept(-40, -30, -90)
     assert iip3 == pytest.approx(-10)
     assert oip3 == pytest.approx(0)
 
 
-def test_intercept_swapped_tones_fail(plots):
+def test_intercept_swapped_tones_fail(sweeps):
     with pytest.raises(ValueError):
-        plots.third_order_intercept(-40, -90, -30)
+        sweeps.third_order_intercept(-40, -90, -30)
 
 
 def test_limits(plots):
