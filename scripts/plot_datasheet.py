@@ -14,7 +14,7 @@ from sweeps import CORNERS, RECORDS, SWEEPS, read_record, third_order_intercept 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMIT_FILES = ("signoff/rxfront.limits.toml", "signoff/rxfront.toml")
 EXTRAPOLATE_FROM_DBM = -40
-STYLE = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan",
+STYLE = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green",
          "ff_hot": "tab:orange", "ss_bcs_hot": "tab:purple"}
 
 
@@ -39,7 +39,7 @@ def done(rows):
 
 
 def new_axes():
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=90)
+    figure, axes = plt.subplots(figsize=(7.2, 4.2), dpi=90)
     axes.grid(True, color="0.85", linewidth=0.6)
     return figure, axes
 
@@ -48,7 +48,7 @@ def finish(figure, axes, title, target, revision, rows, path):
     failed = len(rows) - len(done(rows))
     note = f", {failed} failed points (doc/sweeps.rst)" if failed else ""
     axes.set_title(f"{title}\nextracted core, make {target} at commit {revision}{note}", fontsize=9)
-    axes.legend(fontsize=7, loc="best")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1), frameon=False)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -67,7 +67,7 @@ def corner_curves(axes, rows, x_name, y_name, select=lambda row: True):
 def plot_s11():
     revision, rows = record("s11")
     figure, axes = new_axes()
-    corner_curves(axes, rows, "freq_mhz", "curve")
+    corner_curves(axes, rows, "freq_mhz", "s11_at_freq_db")
     axes.axhline(limit("s11", "max"), color="r", linewidth=1, label="limit")
     axes.axhline(limit("s11_stretch", "max"), color="r", linestyle="--", linewidth=1, label="stretch at tt")
     axes.set_xlabel("RF frequency (MHz)")

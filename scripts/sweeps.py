@@ -40,12 +40,13 @@ class Run:
 
 
 class Sweep:
-    def __init__(self, name, title, runs, figures, curve=None):
+    def __init__(self, name, title, runs, figures, curve=None, curve_column=None):
         self.name = name
         self.title = title
         self.runs = runs
         self.figures = figures
         self.curve = curve
+        self.curve_column = curve_column
 
     @property
     def target(self):
@@ -85,7 +86,7 @@ SWEEPS = {
     "s11": Sweep(
         "s11", "Input match across the band",
         [Run("s11", CORNERS, {})],
-        ("s11_db",), curve="s11_curve.txt"),
+        ("s11_db",), curve="s11_curve.txt", curve_column="s11_at_freq_db"),
     "nf": Sweep(
         "nf", "Noise figure by corner",
         [Run("noise", CORNERS, {"lo_dbm": (-10, 0)})],
@@ -220,7 +221,7 @@ def sweep_rows(sweep, cores):
                 rows.append({**row, "status": "failed", "reason": reason})
             elif sweep.curve:
                 for freq_mhz, value in curve:
-                    rows.append({**row, "freq_mhz": f"{freq_mhz:g}", "curve": f"{value:.4f}",
+                    rows.append({**row, "freq_mhz": f"{freq_mhz:g}", sweep.curve_column: f"{value:.4f}",
                                  **{name: f"{figures[name]:g}" for name in sweep.figures},
                                  "status": "ok", "reason": ""})
             else:
@@ -230,7 +231,7 @@ def sweep_rows(sweep, cores):
 
 
 def columns(sweep):
-    extra = ["freq_mhz", "curve"] if sweep.curve else []
+    extra = ["freq_mhz", sweep.curve_column] if sweep.curve else []
     return ["corner", *sweep.parameters, *extra, *sweep.figures, "status", "reason"]
 
 
@@ -332,7 +333,7 @@ def extreme(rows, figure, worst_is_low):
 
 def where(row, parameters):
     words = [row["corner"]]
-    for name in parameters:
+    for name in dict.fromkeys(parameters):
         if row.get(name):
             words.append({"frf_mhz": f"{row[name]} MHz", "lo_dbm": f"LO {row[name]} dBm",
                           "ptone": f"{row[name]} dBm a tone", "freq_mhz": f"{row[name]} MHz"}[name])
@@ -354,7 +355,7 @@ def section_iip3(rows):
     return lines
 
 
-def section_gain(rows, column, label):
+def section_gain(rows, column, label, span):
     header, body = pivot(rows, "gain_db", column)
     lines = [f"Conversion gain in dB, by {label}:", "", *rst_table(["corner", *header], body)]
     worst, best = extreme(rows, "gain_db", worst_is_low=True)
@@ -366,26 +367,26 @@ def section_gain(rows, column, label):
                 spans.append(max(gains) - min(gains))
         lines += [f"Gain is lowest at {where(worst, [column, 'lo_dbm'])} ({number(worst, 'gain_db'):.2f} dB) and "
                   f"highest at {where(best, [column, 'lo_dbm'])} ({number(best, 'gain_db'):.2f} dB), against a limit "
-                  f"of at least 16 dB. At any one corner it moves by at most {max(spans):.2f} dB over the {label}.", ""]
+                  f"of at least 16 dB. At any one corner it moves by at most {max(spans):.3f} dB over {span}.", ""]
         compression = max(number(row, "compression_db") for row in rows if row["status"] == "ok")
         vce = max(number(row, "vce_max_v") for row in rows if row["status"] == "ok")
-        lines += [f"Compression at -26 dBm stays at or below {compression:.3f} dB and the largest V_CE at "
-                  f"{vce:.3f} V over these points.", ""]
+        lines += [f"Over these points the compression at -26 dBm is at most {compression:.3f} dB and the largest "
+                  f"V_CE is {vce:.3f} V, against limits of 1 dB and 1.5 V.", ""]
     return lines
 
 
 def section_s11(rows):
     done = [row for row in rows if row["status"] == "ok"]
-    header, body = pivot(rows, "curve", "freq_mhz", digits=1)
+    header, body = pivot(rows, "s11_at_freq_db", "freq_mhz", digits=1)
     keep = [index for index, value in enumerate(header) if float(value) % 20 == 0 or float(value) == 2450]
     header = [header[index] for index in keep]
     body = [[line[0], *[line[1 + index] for index in keep]] for line in body]
     lines = ["S11 in dB, by frequency in MHz (21 points from 2400 to 2500 MHz are recorded in "
              "doc/sweeps/s11.csv, seven are shown):", "", *rst_table(["corner", *header], body)]
     if done:
-        worst, best = extreme(done, "curve", worst_is_low=False)
-        lines += [f"The match is worst at {where(worst, ['freq_mhz'])} ({number(worst, 'curve'):.1f} dB) and best "
-                  f"at {where(best, ['freq_mhz'])} ({number(best, 'curve'):.1f} dB), against a limit of at most "
+        worst, best = extreme(done, "s11_at_freq_db", worst_is_low=False)
+        lines += [f"The match is worst at {where(worst, ['freq_mhz'])} ({number(worst, 's11_at_freq_db'):.1f} dB) and best "
+                  f"at {where(best, ['freq_mhz'])} ({number(best, 's11_at_freq_db'):.1f} dB), against a limit of at most "
                   "-7 dB and a stretch of -10 dB at typical.", ""]
     return lines
 
@@ -432,8 +433,8 @@ def section_twotone(rows):
 
 SECTIONS = {
     "iip3": section_iip3,
-    "lo": lambda rows: section_gain(rows, "lo_dbm", "LO power in dBm"),
-    "rf": lambda rows: section_gain(rows, "frf_mhz", "RF frequency in MHz"),
+    "lo": lambda rows: section_gain(rows, "lo_dbm", "LO power in dBm", "the LO range"),
+    "rf": lambda rows: section_gain(rows, "frf_mhz", "RF frequency in MHz", "the band"),
     "s11": section_s11,
     "nf": section_nf,
     "twotone": section_twotone,
@@ -443,7 +444,7 @@ NOTES = {
     "iip3": "Two tones 10 MHz apart at -40 dBm each, the lower one at the frequency shown, so both lie "
             "within 2.4 to 2.5 GHz. The LO stays at 2.2 GHz, so the IF tones move from 200 to 290 MHz. "
             "The 100 ns FFT window holds whole periods of every tone on the 10 MHz grid.",
-    "lo": "Conversion gain at 2.45 GHz and -46 dBm, compression against -26 dBm, as in the conv bench.",
+    "lo": "The conv bench reads the gain at 2.45 GHz and -46 dBm, and the compression against -26 dBm.",
     "rf": "The conv bench reads its IF tone over a 20 ns window, which holds whole periods only on a "
           "50 MHz grid, so the band is covered at 2.40, 2.45 and 2.50 GHz (IF 200, 250 and 300 MHz).",
     "s11": "The s11 bench's AC analysis, 21 points from 2.4 to 2.5 GHz at LO -10 dBm.",
