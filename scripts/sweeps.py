@@ -8,12 +8,14 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/rxfront.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_bcs_hot")
 RECORDS = ROOT / "doc" / "sweeps"
 REPORT = ROOT / "doc" / "sweeps.rst"
+LIMIT_FILES = ("signoff/rxfront.limits.toml", "signoff/rxfront.toml")
 # printed figures have five digits
 CURVE_TOLERANCE = 0.01
 
@@ -250,6 +252,17 @@ def write_record(sweep, rows, commands, revision):
 
 # records
 
+def limit(name, bound):
+    """A row's min or max from the limits file or the configuration."""
+    for path in LIMIT_FILES:
+        for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
+            if row["name"] == name:
+                if bound not in row:
+                    raise ValueError(f"{path}: row {name} has no {bound}")
+                return float(row[bound])
+    raise ValueError(f"no row {name} in {', '.join(LIMIT_FILES)}")
+
+
 def third_order_intercept(p_in_dbm, fundamental_dbv, im3_dbv):
     """Input and output third-order intercept from one two-tone point.
 
@@ -351,7 +364,7 @@ def section_iip3(rows):
     if worst:
         lines += [f"IIP3 is lowest at {where(worst, ['frf_mhz', 'lo_dbm'])} ({number(worst, 'iip3_dbm'):.2f} dBm) "
                   f"and highest at {where(best, ['frf_mhz', 'lo_dbm'])} ({number(best, 'iip3_dbm'):.2f} dBm), "
-                  "against a limit of at least -15 dBm.", ""]
+                  f"against a limit of at least {limit('iip3_transistors', 'min'):g} dBm.", ""]
     return lines
 
 
@@ -367,11 +380,12 @@ def section_gain(rows, column, label, span):
                 spans.append(max(gains) - min(gains))
         lines += [f"Gain is lowest at {where(worst, [column, 'lo_dbm'])} ({number(worst, 'gain_db'):.2f} dB) and "
                   f"highest at {where(best, [column, 'lo_dbm'])} ({number(best, 'gain_db'):.2f} dB), against a limit "
-                  f"of at least 16 dB. At any one corner it moves by at most {max(spans):.3f} dB over {span}.", ""]
+                  f"of at least {limit('gain', 'min'):g} dB. At any one corner it moves by at most {max(spans):.3f} dB over {span}.", ""]
         compression = max(number(row, "compression_db") for row in rows if row["status"] == "ok")
         vce = max(number(row, "vce_max_v") for row in rows if row["status"] == "ok")
         lines += [f"Over these points the compression at -26 dBm is at most {compression:.3f} dB and the largest "
-                  f"V_CE is {vce:.3f} V, against limits of 1 dB and 1.5 V.", ""]
+                  f"V_CE is {vce:.3f} V, against limits of {limit('compression', 'max'):g} dB and "
+                  f"{limit('vce', 'max'):g} V.", ""]
     return lines
 
 
@@ -387,7 +401,7 @@ def section_s11(rows):
         worst, best = extreme(done, "s11_at_freq_db", worst_is_low=False)
         lines += [f"The match is worst at {where(worst, ['freq_mhz'])} ({number(worst, 's11_at_freq_db'):.1f} dB) and best "
                   f"at {where(best, ['freq_mhz'])} ({number(best, 's11_at_freq_db'):.1f} dB), against a limit of at most "
-                  "-7 dB and a stretch of -10 dB at typical.", ""]
+                  f"{limit('s11', 'max'):g} dB and a stretch of {limit('s11_stretch', 'max'):g} dB at typical.", ""]
     return lines
 
 
@@ -398,7 +412,7 @@ def section_nf(rows):
     if worst:
         lines += [f"The noise figure is highest at {where(worst, ['lo_dbm'])} ({number(worst, 'nf_dsb_db'):.2f} dB) "
                   f"and lowest at {where(best, ['lo_dbm'])} ({number(best, 'nf_dsb_db'):.2f} dB), against a limit "
-                  "of at most 5.5 dB and a stretch of 4.0 dB at typical.", ""]
+                  f"of at most {limit('nf', 'max'):g} dB and a stretch of {limit('nf_stretch', 'max'):g} dB at typical.", ""]
     return lines
 
 
@@ -441,15 +455,15 @@ SECTIONS = {
 }
 
 NOTES = {
-    "iip3": "Two tones 10 MHz apart at -40 dBm each, the lower one at the frequency shown, so both lie "
-            "within 2.4 to 2.5 GHz. The LO stays at 2.2 GHz, so the IF tones move from 200 to 290 MHz. "
+    "iip3": "The two tones are 10 MHz apart at -40 dBm each, with the lower one at the frequency shown, so "
+            "both lie within 2.4 to 2.5 GHz. The LO stays at 2.2 GHz, so the IF tones move across 200 to 300 MHz. "
             "The 100 ns FFT window holds whole periods of every tone on the 10 MHz grid.",
     "lo": "The conv bench reads the gain at 2.45 GHz and -46 dBm, and the compression against -26 dBm.",
     "rf": "The conv bench reads its IF tone over a 20 ns window, which holds whole periods only on a "
           "50 MHz grid, so the band is covered at 2.40, 2.45 and 2.50 GHz (IF 200, 250 and 300 MHz).",
-    "s11": "The s11 bench's AC analysis, 21 points from 2.4 to 2.5 GHz at LO -10 dBm.",
-    "nf": "The noise bench's swept-DC-LO estimate at 2.45 GHz.",
-    "twotone": "The twotone bench at 2.45 and 2.46 GHz. The plot extrapolates the fundamental at 1 dB/dB and "
+    "s11": "The curve is the s11 bench's AC analysis, 21 points from 2.4 to 2.5 GHz with the LO at -10 dBm.",
+    "nf": "The figure is the noise bench's swept-DC-LO estimate at 2.45 GHz.",
+    "twotone": "The twotone bench runs its tones at 2.45 and 2.46 GHz here. The plot extrapolates the fundamental at 1 dB/dB and "
                "IM3 at 3 dB/dB from the -40 dBm point, which is where the IIP3 row is read.",
 }
 
