@@ -84,9 +84,42 @@ from the routed gates of the stock flow, judged once.
 
 .. generated run: scripts/doc_tables.py, do not edit below
 
+The tables marked as generated come from trial.
+
 .. end of generated run
 
 .. generated characteristics: scripts/doc_tables.py, do not edit below
+
+==========================================================  =============================================  ========  ==========  ========  ====  =============  ==============
+Parameter                                                   Conditions                                     Min       Typ         Max       Unit  Limit          Simulated on
+==========================================================  =============================================  ========  ==========  ========  ====  =============  ==============
+Conversion gain, source EMF to IF load                      -46 dBm, LO -10 and 0 dBm                      17.12     20.06       20.65     dB    >= 16          extracted core
+Conversion gain after a supply ramp, mode set by the logic  -46 dBm, LO -10 dBm                            17.09     19.77       20.31     dB    >= 16          extracted core
+Conversion gain, 8 mismatch samples                         tt, LO -10 dBm                                 19.78                 20.3      dB    >= 16          extracted core
+Gain at -26 dBm against -46 dBm                             LO -10 and 0 dBm                               0.1193    0.1517      0.186     dB    <= 1           extracted core
+Cascade IIP3                                                2.45 and 2.46 GHz, -40 dBm a tone, LO -10 dBm  -9.822    -8.634      -7.862    dBm   >= -15         model
+Cascade IIP3 of the whole circuit                           as above, LO -10 and 0 dBm                     -9.765    -8.998      -8.052    dBm   >= -15         extracted core
+Model conversion gain against the transistors               -46 dBm, LO -10 dBm                            0.0014    0.0072      0.0152    dB    <= 0.8         model
+DSB noise figure (estimate from .noise)                     LO -10 and 0 dBm                               2.527     3.111       4.435     dB    <= 5.5         extracted core
+S11, worst over 2.4 to 2.5 GHz                                                                             -19.59    -18.56      -12.11    dB    <= -7          extracted core
+S11, 8 mismatch samples                                     tt                                             -19.82                -17.54    dB    <= -7          extracted core
+LNA optimum source resistance at RFIN                       2.45 GHz                                       47.73     56.56       66.73     ohm   recorded       extracted core
+Least Edwards-Sinsky mu, 0.1 to 20 GHz                      LNA with its mixer load                        1.265     1.329       1.429           >= 1           extracted core
+Largest HBT V_CE, normal mode                               -26 dBm, LO -10 and 0 dBm                      1.17      1.277       1.402     V     <= 1.5         extracted core
+Largest HBT V_CE, TM=01                                                                                    1.238     1.323       1.406     V     <= 1.5         extracted core
+Supply power, VCC and VDDD                                  normal mode                                    38.52     38.52       38.52     mW    <= 46          extracted core
+Test-mode prediction error                                  LO -10 and 0 dBm                               0.0419    0.1209      0.3587    dB    <= 1           extracted core
+Test-mode prediction error, 8 mismatch samples              tt                                             0.0815                0.2031    dB    <= 1           extracted core
+IFP - IFN DC difference in TM=01                                                                           0.327     0.467       0.561     mV    <= 150         extracted core
+IFP - IFN DC difference in TM=01, 8 mismatch samples        tt                                             1.273                 15.74     mV    <= 150         extracted core
+TM=10 ATEST current against (I_LNA + I_MIX)/20              ATEST at 1.2 V                                 -4.857    -1.514      2.705     %     >= -10, <= 10  extracted core
+LNA current in TM=10 against TM=00                                                                         -0.01487  -0.0001317  0.002058  %     >= -1, <= 1    extracted core
+Conversion gain in TM=11 against TM=00                                                                     0         0           0.0007    dB    <= 0.1         extracted core
+Mode logic testbench failures                               every code and power-up                        0         0           0               <= 0           RTL
+Mode logic routing violations                               stock OpenROAD flow                            0         0           0               <= 0           routed gates
+Mode logic worst slack, slow Liberty                        1.08 V, 125 C, 5% derate                       0.2752    0.2752      0.2752    ns    >= 0           routed gates
+Mode logic worst slack, fast Liberty                        1.32 V, -40 C, 5% derate                       0.1167    0.1167      0.1167    ns    >= 0           routed gates
+==========================================================  =============================================  ========  ==========  ========  ====  =============  ==============
 
 .. end of generated characteristics
 
@@ -98,6 +131,33 @@ parallel copies merged) over the corners and LO levels, with the run where it oc
 *Results over the corners* lists every copy.
 
 .. generated vce: scripts/doc_tables.py, do not edit below
+
+=======================  ======================  ======================
+HBT                      Normal mode, -26 dBm    TM=01
+=======================  ======================  ======================
+xlo.xq1a                 1.115 (ss_cold LO 0)    0.838 (ff_cold LO -10)
+xlo.xq1b                 1.116 (ss_cold LO 0)    1.204 (ss_cold LO -10)
+xlo.xq2a                 1.042 (ss_cold LO -10)  0.564 (ff_cold LO -10)
+xlo.xq2b                 1.045 (ss_cold LO -10)  0.841 (ff_cold LO -10)
+xpath.xbuf.xqfn          1.350 (ss_cold LO 0)    1.140 (ss_cold LO -10)
+xpath.xbuf.xqfp          1.349 (ss_cold LO 0)    1.206 (ss_cold LO -10)
+xpath.xcore.xbias.xqref  0.861 (ss_cold LO -10)  0.861 (ss_cold LO -10)
+xpath.xcore.xbias.xqs    1.217 (ff_hot LO -10)   1.216 (ff_hot LO -10)
+xpath.xcore.xlna.xd1     0.865 (ss_cold LO -10)  0.865 (ss_cold LO -10)
+xpath.xcore.xlna.xd2     0.865 (ss_cold LO -10)  0.865 (ss_cold LO -10)
+xpath.xcore.xlna.xq1     1.301 (ff_cold LO -10)  1.406 (ff_hot LO -10)
+xpath.xcore.xlna.xq2     1.043 (ff_cold LO -10)  1.253 (ff_cold LO -10)
+xpath.xcore.xlna.xqm     0.836 (ss_cold LO -10)  0.740 (ss_cold LO -10)
+xpath.xcore.xlna.xqmon   1.300 (ff_cold LO -10)  1.312 (ff_cold LO -10)
+xpath.xcore.xmix.xq3     1.300 (ss_cold LO 0)    1.041 (ss_cold LO -10)
+xpath.xcore.xmix.xq4     1.290 (ss_cold LO 0)    0.983 (ss_cold LO -10)
+xpath.xcore.xmix.xq5     1.319 (ss_cold LO 0)    0.981 (ss_cold LO -10)
+xpath.xcore.xmix.xq6     1.322 (ss_cold LO 0)    1.046 (ss_cold LO -10)
+xpath.xcore.xmix.xqa     1.402 (ff_hot LO -10)   1.256 (ff_hot LO -10)
+xpath.xcore.xmix.xqb     1.261 (ff_hot LO -10)   1.239 (ff_hot LO -10)
+xpath.xcore.xmix.xqmm    1.208 (ff_cold LO -10)  1.213 (ff_cold LO -10)
+xpath.xcore.xmix.xqr     0.896 (ss_cold LO -10)  0.874 (ss_cold LO -10)
+=======================  ======================  ======================
 
 .. end of generated vce
 
@@ -132,6 +192,23 @@ benches/model.py.
 
 .. generated model stages: scripts/doc_tables.py, do not edit below
 
+=============================================  =====  =======  ======  =======  ======  ==========
+figure                                         tt     ss_cold  ss_hot  ff_cold  ff_hot  ss_bcs_hot
+=============================================  =====  =======  ======  =======  ======  ==========
+LNA gain, source EMF to LNA output (dB)        12.87  13.10    12.02   13.23    12.96   10.69
+LNA noise figure (dB)                          1.84   1.88     2.34    1.49     1.72    2.39
+LNA IIP3 (dBm)                                 -2.32  -3.27    -2.99   -3.06    -1.27   -2.41
+LNA output resistance (ohm)                    96.17  92.67    103.35  85.61    97.28   92.62
+Mixer and buffer gain, LNA output to IF (dB)   7.20   7.56     6.96    7.37     6.80    6.44
+Mixer and buffer DSB noise figure (dB)         7.96   7.75     8.60    7.57     8.18    8.82
+Mixer and buffer IIP3, referred to RFIN (dBm)  -7.48  -7.60    -6.15   -8.79    -7.82   -6.41
+Model conversion gain (dB)                     20.07  20.66    18.98   20.60    19.76   17.13
+Chain transient conversion gain (dB)           20.06  20.65    18.98   20.60    19.75   17.12
+Model DSB noise figure (dB)                    3.12   2.99     4.02    2.54     3.09    4.44
+Model compression at -26 dBm (dB)              0.16   0.17     0.13    0.21     0.16    0.13
+Model cascade IIP3 (dBm)                       -8.63  -8.97    -7.86   -9.82    -8.69   -7.87
+=============================================  =====  =======  ======  =======  ======  ==========
+
 .. end of generated model stages
 
 The model's IIP3 against the twotone bench, which runs two tones through the whole
@@ -139,9 +216,20 @@ circuit at the same frequencies and level:
 
 .. generated model iip3: scripts/doc_tables.py, do not edit below
 
+==========  =====  ===================  =================  ============================
+corner      model  twotone, LO -10 dBm  twotone, LO 0 dBm  model - twotone (LO -10 dBm)
+==========  =====  ===================  =================  ============================
+tt          -8.63  -9.00                -9.23              +0.36
+ss_cold     -8.97  -9.77                -9.30              +0.80
+ss_hot      -7.86  -8.57                -8.35              +0.71
+ff_cold     -9.82  -9.67                -9.56              -0.15
+ff_hot      -8.69  -8.94                -8.98              +0.25
+ss_bcs_hot  -7.87  -8.05                -8.29              +0.19
+==========  =====  ===================  =================  ============================
+
 .. end of generated model iip3
 
-The model reads from 0.1 dB below to 0.8 dB above the whole circuit, and is the
+The model reads from 0.2 dB below to 0.8 dB above the whole circuit, and is the
 higher one at five corners of six. The sum of 1/A^2 assumes that the third-order
 products of the two stages add in phase, which is the worst case for them, so the
 difference does not come from the sum. It comes from what the split leaves out. In the
@@ -233,5 +321,42 @@ reads the same conversion gain within 0.001 dB).
 Curves
 ------
 
-The curves are drawn by ``make plots`` from the records of the sweeps, which are
-make targets outside CI.
+The curves below are drawn by ``make plots`` from the records of the sweeps, which are
+make targets outside CI. *Sweeps* gives each record as a table with the command and
+commit that made it. Every point is a simulation of the whole circuit with the core
+extracted, at the six corners, and every point passed.
+
+Across the band the conversion gain falls by up to 0.63 dB from 2.4 to 2.5 GHz, to
+16.86 dB at 2.5 GHz at ss_bcs_hot. The LO level moves it by at most 0.013 dB from
+-10 to 0 dBm, because the limiter saturates at both ends.
+
+.. image:: sweep_rf.png
+   :alt: Conversion gain against RF frequency at every corner
+
+.. image:: sweep_lo.png
+   :alt: Conversion gain against LO power at every corner
+
+S11 stays at -12.1 dB or below across the band at every corner, the worst at ss_hot
+and 2.5 GHz.
+
+.. image:: sweep_s11.png
+   :alt: S11 across 2.4 to 2.5 GHz at every corner
+
+The two-tone plot shows the fundamental and IM3 at the IF against the level of each
+tone at tt, with the lines of 1 and 3 dB/dB drawn from the -40 dBm point, where the
+twotone bench measures. Their crossing is the IIP3. Across the band the cascade IIP3 of
+the whole circuit stays between -9.79 dBm (ff_cold, 2.40 GHz) and -8.03 dBm.
+
+.. image:: sweep_twotone.png
+   :alt: Two-tone fundamental and IM3 against tone level at tt
+
+.. image:: sweep_iip3.png
+   :alt: Cascade IIP3 across the band at every corner
+
+.. image:: sweep_nf.png
+   :alt: DSB noise figure by corner
+
+The drawn core, 514 by 307 um:
+
+.. image:: core_layout.png
+   :alt: Layout of the core

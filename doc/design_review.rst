@@ -54,7 +54,7 @@ Findings of the first review
      - Mixed resistor materials move the mixer gain by -2.1/+1.5 dB over the corners.
      - moderate
      - R_E is rsil like R_D. R_L was rppd on the first cut and is now half rppd and half rsil (see RV-4).
-     - Row gain at every corner, run. The gain by stage at every corner is not tabulated yet.
+     - Row gain at every corner, run. The gain of each stage at every corner is printed by the model bench and tabulated in Results (model stages).
    * - DR-7
      - LNA sizing and its share of compression were set at typical only.
      - moderate
@@ -64,7 +64,7 @@ Findings of the first review
      - Cascade IIP3 is set by the transconductor, 2.5 to 4 dB above the -15 dBm limit.
      - moderate
      - The transconductor is taken as the limit and tracked.
-     - Row iip3 (model) is not built yet and stands in the pending list. The two-tone transistor run is now the twotone bench (see RV-1).
+     - Row iip3 (model bench) at every corner, run: -9.82 dBm at worst (ff_cold), with the mixer and buffer referred to RFIN at -6.2 to -8.8 dBm and the LNA at -1.3 to -3.3 dBm. The two-tone transistor run is now the twotone bench (see RV-1), and the model is compared with it at every corner in the datasheet. IIP3 across 2.4 to 2.5 GHz is recorded in *Sweeps* (``make sweep-iip3``).
    * - DR-9
      - A long supply ramp with RF running costs about ten conv runs at each corner.
      - moderate
@@ -114,7 +114,7 @@ are on the extracted core from the run of Results unless they say otherwise.
      - Cascade IIP3 of -16.3 dBm at tt and -19.6 dBm at ff_cold on the transistors, against -15 dBm. The 0.8 mA IF followers cost about 6 dB and the transconductor's I_0 R_E fell with rsil at cold.
      - serious
      - Followers at 3 mA a side, and a transconductor bias that makes I_0 track 1/R_E with I_0 R_E of 100 mV at tt (see *Design notes*).
-     - Row iip3_transistors (twotone bench, -40 dBm a tone) at every corner and both LO levels, run: -9.77 dBm at worst (ss_cold). The 3 dB/dB slope check is recorded in *Design notes* (schematic, before extraction) and reads under 3 because of a numerical floor at -50 dBm. The model's row iip3 is not built yet.
+     - Row iip3_transistors (twotone bench, -40 dBm a tone) at every corner and both LO levels, run: -9.77 dBm at worst (ss_cold). The 3 dB/dB slope check is recorded in *Design notes* (schematic, before extraction) and reads under 3 because of a numerical floor at -50 dBm; on the extracted core ``make sweep-twotone`` reads 3.09 dB/dB from -40 to -30 dBm a tone (*Sweeps*). The model's row iip3 is met at every corner, 0.2 dB below to 0.8 dB above the twotone figure.
    * - RV-2
      - The test-mode parasitic factor was a fitted remainder, so the tt prediction error was zero by construction.
      - serious
