@@ -45,37 +45,15 @@ def two_tone_reading(t, v, f_pair, input_peak):
 # decks
 
 def lna_small_signal_deck():
-    return f"""model: LNA gain, noise and output impedance at {F_RF:g} Hz, mixer on its output
-{bench.header()}
-{bench.SUPPLIES}
-{bench.ATEST_BLOCKED}
-{bench.signal_path()}
-{bench.QUIET_LIMITER}
-.control
-set num_threads=1
-set sqrnoise
-noise v(lnaout) vrf lin 1 {F_RF} {F_RF} 1
-setplot noise1
-print all > lna_noise.txt
-setplot const
-
+    gain = f"""
 * 1 V EMF at the RF source
 ac lin 1 {F_RF} {F_RF}
 let gain_re = real(v(lnaout))
 let gain_im = imag(v(lnaout))
 print gain_re gain_im > lna_gain.txt
 destroy all
-
-* 1 A into the LNA output with the source quiet
-alter @vrf[acmag] = 0
-alter @iinj[acmag] = 1
-ac lin 1 {F_RF} {F_RF}
-let zout_re = real(v(lnaout))
-let zout_im = imag(v(lnaout))
-print zout_re zout_im > lna_zout.txt
-.endc
-.end
 """
+    return bench.lna_noise_deck(gain)
 
 
 def lna_two_tone_deck(emf_peak):

@@ -89,7 +89,8 @@ cload ifp ifn 0.5p
 """
 
 
-def lna_noise_deck():
+def lna_noise_deck(more_control=""):
+    """The LNA's noise run, then more_control, then the impedance at its output."""
     return f"""noise: LNA output noise with the mixer as its load, and the impedance at its output
 {header()}
 {SUPPLIES}
@@ -103,7 +104,7 @@ noise v(lnaout) vrf lin 1 {F_RF} {F_RF} 1
 setplot noise1
 print all > lna_noise.txt
 setplot const
-
+{more_control}
 * 1 A into the LNA output with the source quiet
 alter @vrf[acmag] = 0
 alter @iinj[acmag] = 1

@@ -270,7 +270,8 @@ Production test
 
 The test mode screens the mixer without a gigahertz LO and the LNA by its bias
 current. Both need only DC and a 10 MHz source. The figures quoted for a good part
-come from ``signoff run signoff/rxfront.toml`` at commit cd1e4fb on the extracted core.
+come from ``signoff run signoff/rxfront.toml --release`` at commit 07c193c on the
+extracted core.
 
 Mixer gain screen (TM=01)
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -299,3 +299,11 @@ level, so every block sees the envelope and the drive that it sees in the chain.
 reads -8.97 dBm at ss_cold. The rest of the difference comes from cross terms between
 the stages that a split at the LNA output cannot see, and is discussed with the
 comparison table in the datasheet.
+
+Mode logic floorplan too small for the power grid
+-------------------------------------------------
+The first run of the stock flow on tm_decode used a 35 um core, which is ample for its
+two gates, and stopped in the power grid with PDN-0185: the platform's TopMetal1
+straps need a core about 54 um wide. The die is now 100 by 100 um with a 64 by 65 um
+core inside the ring (flow/tm_decode/config.mk). The decoder stays two gates and four
+port buffers, and the rest of the core is filler.

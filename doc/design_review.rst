@@ -7,8 +7,8 @@ circuit and the test or run that covers it. The second part holds two cases from
 a later reading of the plan, and the third the findings of the review after the
 first cut. Where a covering run is not done yet, the table says so. "Results"
 names the generated document *Results over the corners*, which holds the figures
-of ``signoff run signoff/rxfront.toml`` at commit cd1e4fb, with the core extracted
-from its layout. The figures of the first two tables come from the first cut's
+of ``signoff run signoff/rxfront.toml --release`` at commit 07c193c, with the core
+extracted from its layout. The figures of the first two tables come from the first cut's
 run at commit 334b6f9 where they say so, and the conv timing from
 ``signoff sim signoff/rxfront.toml conv --corner tt``. "Crossings" names the
 generated document of that name.
@@ -98,7 +98,7 @@ Findings after the first cut
 ----------------------------
 
 The first cut's rows were all met on the schematic. Its review ran a two-tone
-transient and the crossings, and read the revised plan by hand. Figures below
+transient and the crossings, and checked the revised plan by hand calculation. Figures below
 are on the extracted core from the run of Results unless they say otherwise.
 
 .. list-table::
@@ -134,7 +134,7 @@ are on the extracted core from the run of Results unless they say otherwise.
      - The IIP3 budget did not close at ff_cold with 2 mA followers, and a -30 dBm two-tone reading is pulled down by fifth-order terms.
      - moderate
      - Followers at 3 mA, and the twotone bench at -40 dBm a tone.
-     - Row iip3_transistors at every corner, run: -9.71 dBm at ff_cold.
+     - Row iip3_transistors at every corner, run: -9.67 dBm at ff_cold.
    * - RV-6
      - The tracking bias holds over temperature only, and L_T's series resistance was outside the replica.
      - moderate

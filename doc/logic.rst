@@ -7,8 +7,7 @@ take its outputs up to VCC. The RTL is rtl/tm_decode.sv. Yosys maps it onto two
 sg13g2_nor2b_1 cells of the kit, and ``make netlists`` writes that netlist to
 circuits/tm_decode.sp, which the analog benches simulate.
 
-=======  =========  ============================================
-
+=======  =========  ===================================================
 Port     Direction  Description
 =======  =========  ===================================================
 tm[1:0]  in         the TM1 and TM0 pins, pulled down on chip
@@ -88,9 +87,10 @@ planted fault tm_decode_reserved_as_test   1 (TM=11 vector)  missed at tt
 =========================================  ================  ===================
 
 Both come from ``signoff sim signoff/rxfront.toml logic --corner tt``, the second in a
-copy of the work tree with the patch applied. ``signoff run`` with the faults was not
-run for this fault.
-=======
+copy of the work tree with the patch applied. The release run
+(``signoff run signoff/rxfront.toml --release`` at commit 07c193c) read no failure and
+caught the fault with one failure at tt.
+
 Gate netlist and the flow
 -------------------------
 
@@ -131,7 +131,8 @@ session that loads only that corner's Liberty, the flow's SPEF and
 flow/tm_decode/constraint.sdc. The SDC times the static pins against a 10 ns virtual
 clock with 2 ns input and output delays (0 ns for hold), an sg13g2_buf_4 driver, a
 10 fF load, and derates of 0.95 early and 1.05 late on cells and nets. The printed
-slack of a corner is the smaller of its setup and hold slack.
+slack of a corner is the smaller of its setup and hold slack. The figures below come
+from the release run at commit 07c193c and match the first run of the flow bench.
 
 ======  ==============================  ===========  ==========
 Corner  Liberty                         Setup slack  Hold slack
@@ -151,7 +152,7 @@ core at least 54 um wide for its TopMetal1 straps (it stops with PDN-0185 on a 3
 core), so the die is 100 by 100 um with a 64 by 65 um core inside the ring. The whole
 bench runs in about 45 s on two threads.
 
-Once, by hand, Icarus Verilog 13.0 simulated the flow's synthesised and final
+Icarus Verilog 13.0 was run once outside CI on the flow's synthesised and final
 netlists with the kit's standard-cell Verilog models at the four TM codes, and both
 gave TEST high only at TM=01 and MON high only at TM=10. Icarus ignores the models'
 specify paths, so that run checked the function only. It is not part of CI.

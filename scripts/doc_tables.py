@@ -270,7 +270,7 @@ def main():
                 value = float(entry["vce_max_v"])
                 if entry["device"] not in worst or value > worst[entry["device"]][0]:
                     worst[entry["device"]] = (value, folder.name)
-        body = [[device, f"{value:.3f}", where] for device, (value, where) in sorted(worst.items())]
+        body = [[device, f"{value:.3f}", where.replace("_lo_dbm_", " LO ")] for device, (value, where) in sorted(worst.items())]
         out += [f"V_CE peaks, {title}", "-" * len(f"V_CE peaks, {title}"), "",
                 "Each HBT's largest collector-emitter voltage over the corners and LO levels, and where it occurs.", "",
                 table(["device", "V_CE max (V)", "run"], body)]

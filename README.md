@@ -19,21 +19,36 @@ and predicts its conversion gain, or reads the bias currents.
                 GND      bias <-- IBIAS        TM[1:0] --> tm_decode (VDDD) --> level shifters (VCC)
 ```
 
+## Sign-off
+
+The project is judged by `signoff`, the sign-off command installed on the machine, and
+CI runs it on both configurations in signoff/: rxfront.toml holds every row of the
+specification and the project's own rows, and core.toml holds the drawn core's DRC, LVS
+and extracted S11. The last line of a run is its verdict. Only `SIGNOFF PASS` is signed
+off: every row met at every corner, every planted fault caught, the locked limits
+unchanged. `SIGNOFF OPEN` would mean that everything that fails stands in
+signoff/pending, which is empty now. `signoff run --release` on each configuration at
+commit 07c193c printed `SIGNOFF PASS` for both (see *Results over the corners*).
+
 ## Results
 
-From `signoff run signoff/rxfront.toml` at commit cd1e4fb. Every bench instantiates the
-core (LNA, mixer and bias) extracted from its layout, with the limiter, IF buffer, test
-mode and inductors as schematics, which is what the netlist column says. *Results over
-the corners* has every corner. Typical is tt, 2.5 V, 27 C. Worst is over the five corners of the
-specification and the project's ss_bcs_hot corner (ss devices, bcs passives, 85 C,
-2.375 V), at both LO levels.
+From `signoff run signoff/rxfront.toml --release` at commit 07c193c. Every bench
+instantiates the core (LNA, mixer and bias) extracted from its layout, with the limiter,
+IF buffer, test mode and inductors as schematics, which is what the netlist column
+says. The model's figures come from the cascade equations fed by block runs of that
+netlist. *Results over the corners* has every corner, and the datasheet has the
+minimum, typical and maximum of every row. Typical is tt, 2.5 V, 27 C. Worst is over
+the five corners of the specification and the project's ss_bcs_hot corner (ss devices,
+bcs passives, 85 C, 2.375 V), at both LO levels.
 
 | Figure | Bench | Netlist | Typical | Worst | Limit |
 |---|---|---|---|---|---|
 | Conversion gain, -46 dBm | conv | extracted core | 20.1 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
 | Gain from a supply ramp through the mode logic | chain | extracted core | 19.8 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
 | Compression at -26 dBm | conv | extracted core | 0.15 dB | 0.19 dB (ff_cold) | at most 1 dB |
-| Cascade IIP3, two tones at -40 dBm a tone | twotone | extracted core | -9.2 dBm | -9.8 dBm (ss_cold) | at least -15 dBm |
+| Cascade IIP3 | model | model of the extracted core | -8.6 dBm | -9.8 dBm (ff_cold) | at least -15 dBm |
+| Model gain against the transistors | model | model and extracted core | 0.01 dB | 0.02 dB (ss_bcs_hot) | at most 0.8 dB |
+| Cascade IIP3, two tones at -40 dBm a tone | twotone | extracted core | -9.0 dBm | -9.8 dBm (ss_cold) | at least -15 dBm |
 | DSB noise figure (swept-DC-LO estimate from .noise) | noise | extracted core | 3.11 dB | 4.44 dB (ss_bcs_hot) | at most 5.5 dB, stretch 4.0 dB at typical |
 | S11, worst over 2.4 to 2.5 GHz | s11 | extracted core | -18.6 dB | -12.1 dB (ss_hot) | at most -7 dB, stretch -10 dB at typical |
 | Largest HBT V_CE, normal mode at -26 dBm | conv | extracted core | 1.28 V | 1.40 V (ff_hot) | at most 1.5 V |
@@ -43,6 +58,13 @@ specification and the project's ss_bcs_hot corner (ss devices, bcs passives, 85 
 | Least Edwards-Sinsky mu, 0.1 to 20 GHz | stability | extracted core | 1.33 | 1.26 (ss_hot) | at least 1 |
 | Gain over eight mismatch samples at tt | conv | extracted core | | 19.8 dB | at least 16 dB |
 | LNA optimum source resistance at RFIN | s11 | extracted core | 57 ohm | 48 to 67 ohm | recorded |
+| Mode logic testbench failures | logic | RTL | 0 | | none |
+| Mode logic routing violations, slack at slow and fast Liberty | flow | routed gates | 0, 0.275 ns, 0.117 ns | | none, at least 0 ns |
+
+The four planted faults are caught: the open transconductor side by the TM=01 DC
+screen, the follower sinks entered a tenth of their size by the model's IIP3 (-16.7 to
+-24.6 dBm), the reserved mode code decoded as the test mode by the logic bench, and the
+crossed quad collectors by LVS of the drawn core.
 
 The drawn core passes `signoff run signoff/core.toml` (DRC clean, LVS match, S11 on the
 extracted core at every corner). It measures 514 by 307 um. `make rules` measures two of
@@ -69,9 +91,8 @@ outside CI, are in *Crossings*.
 ## Getting started
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, Icarus Verilog, OpenROAD and its
-stock flow under `$FLOW_HOME`, Magic, netgen, KLayout's Python module and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
-stands in signoff/pending.
+stock flow under `$FLOW_HOME`, Magic, netgen, KLayout's Python module and the `signoff`
+command, which is the project's sign-off (see Sign-off above).
 
 ```
 make help       # every target with a line on what it does
@@ -80,7 +101,10 @@ make test       # packages, generated files, pytest, layout and rule margins, si
 ```
 
 `make test` is what CI runs. It prints each bench's run time after the sign-off run.
-The drawing script writes build/core.gds, which is never committed.
+The drawing script writes build/core.gds, which is never committed. The sweeps across
+the band and the LO range (`make sweeps`) and the crossings (`make crossings`) run
+outside CI, and their records are *Sweeps* and *Crossings*. `make plots` draws the
+datasheet's curves from the sweep records.
 
 ## Layout of the repository
 
@@ -93,5 +117,5 @@ The drawing script writes build/core.gds, which is never committed.
 | src/akebi_rxfront/ | measurement code: FFT gain extraction, noise combination, S-parameters, test-mode prediction, V_CE peaks, the cascade model, the mode table, the logic bench's and the flow's report readers |
 | signoff/ | rxfront.toml and core.toml, the copies of the locked limits, the pending list, and crossings/ for the runs outside CI |
 | scripts/ | the core's drawing script, the layout rule margins, the flow runner, generators of the probe lists, vectors, constants and documents |
-| doc/ | datasheet, mode logic, design review table, design notes, results over the corners |
+| doc/ | datasheet with the tester procedure, mode logic, design review table, design notes, results over the corners, sweeps and crossings with their records and plots |
 | tests/ | pytest known-answer tests, their cases, and the planted fault patches |
