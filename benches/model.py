@@ -82,13 +82,9 @@ wrdata lna_twotone.txt vlna
 
 
 def mixer_two_tone_deck(current_peak):
-    alo = np.sqrt(8 * 100 * 1e-3 * 10 ** (LO_DBM / 10))
-    return f"""model: mixer and IF buffer two-tone, driven at the LNA output with the LNA as source
-{bench.header()}
-{bench.SUPPLIES}
-{bench.ATEST_TERMINATED}
-* The LNA stays biased with its source quiet, so the tones see its own output
-* impedance. They enter as currents to add no load of their own.
+    # The LNA stays biased with its source quiet, so the tones see its own output
+    # impedance. They enter as currents to add no load of their own.
+    path = f"""\
 vrf rfsrc 0 dc 0
 rrf rfsrc rfin 50
 itone1 0 lnaout dc 0 sin(0 {current_peak:.9g} {TONES[0]})
@@ -96,30 +92,9 @@ itone2 0 lnaout dc 0 sin(0 {current_peak:.9g} {TONES[1]})
 xpath rfin lnaout mixin lodp lodn ifp ifn ibias tsth ilo monc vcc 0 rx_path
 rload ifp ifn 2k
 cload ifp ifn 0.5p
-* LO, 50 ohm a side
-vlop lopsrc 0 dc 0 sin(0 {alo / 2} {F_LO})
-vlon lonsrc 0 dc 0 sin(0 {-alo / 2} {F_LO})
-rlop lopsrc lop 50
-rlon lonsrc lon 50
-xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
-
-.save v(ifp) v(ifn) v(lodp) v(lodn) v(lnaout)
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save all
-op
-print all > tran_op.txt
-tran 5p {T_STOP} 0 5p
-let vif = v(ifp) - v(ifn)
-let vlo = v(lodp) - v(lodn)
-let vcm = (v(lodp) + v(lodn)) / 2
-let vlna = v(lnaout)
-wrdata mix_twotone.txt vif vlo vcm vlna
-.endc
-.end
 """
+    return bench.mixer_tran_deck(LO_DBM, path, T_STOP, "mix_twotone.txt",
+                                 "model: mixer and IF buffer two-tone, driven at the LNA output with the LNA as source")
 
 
 def chain_deck():

@@ -117,13 +117,18 @@ print zout_re zout_im > lna_zout.txt
 """
 
 
-def mixer_tran_deck(lo_dbm):
+def mixer_tran_deck(lo_dbm, path=None, t_stop=T_STOP, output="mix_tran.txt",
+                    title="noise: conversion gain from the LNA output to the IF, and the LO at the quad bases"):
+    """A transient of the chain with the LO running, its operating point printed first.
+
+    path replaces the RF source and signal path of the noise runs.
+    """
     alo = np.sqrt(8 * 100 * 1e-3 * 10 ** (lo_dbm / 10))
-    return f"""noise: conversion gain from the LNA output to the IF, and the LO at the quad bases
+    return f"""{title}
 {header()}
 {SUPPLIES}
 {ATEST_TERMINATED}
-{signal_path()}
+{signal_path() if path is None else path}
 * LO, 50 ohm a side
 vlop lopsrc 0 dc 0 sin(0 {alo / 2} {F_LO})
 vlon lonsrc 0 dc 0 sin(0 {-alo / 2} {F_LO})
@@ -141,12 +146,12 @@ set wr_singlescale
 save all
 op
 print all > tran_op.txt
-tran 5p {T_STOP} 0 5p
+tran 5p {t_stop} 0 5p
 let vif = v(ifp) - v(ifn)
 let vlo = v(lodp) - v(lodn)
 let vcm = (v(lodp) + v(lodn)) / 2
 let vlna = v(lnaout)
-wrdata mix_tran.txt vif vlo vcm vlna
+wrdata {output} vif vlo vcm vlna
 .endc
 .end
 """
