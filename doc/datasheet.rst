@@ -84,7 +84,7 @@ from the routed gates of the stock flow, judged once.
 
 .. generated run: scripts/doc_tables.py, do not edit below
 
-The tables marked as generated come from trial.
+The tables marked as generated come from signoff run signoff/rxfront.toml --release at commit 07c193c.
 
 .. end of generated run
 

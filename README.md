@@ -28,7 +28,16 @@ and extracted S11. The last line of a run is its verdict. Only `SIGNOFF PASS` is
 off: every row met at every corner, every planted fault caught, the locked limits
 unchanged. `SIGNOFF OPEN` would mean that everything that fails stands in
 signoff/pending, which is empty now. `signoff run --release` on each configuration at
-commit 07c193c printed `SIGNOFF PASS` for both (see *Results over the corners*).
+commit 07c193c ended with these lines:
+
+```
+SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF PASS rxfront: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The three checks of rxfront are the lock, the rows at every corner (27 items), and the
+three planted faults of that configuration. The items that are not
+applicable are those of a Liberty view, which this analog front end does not have.
 
 ## Results
 
