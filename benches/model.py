@@ -28,7 +28,6 @@ P_TONE = -40
 P_COMPRESSION = -26
 T_STOP = 120e-9
 WINDOW = (20e-9, 120e-9)
-R_SOURCE = 50.0
 
 
 def im3_frequencies(f1, f2):
@@ -132,26 +131,12 @@ def complex_printed(path, stem):
 
 
 def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not run.is_dir():
-        raise bench.BenchError("SIGNOFF_DIR is not a folder")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ.get(name, "")).is_file():
-            raise bench.BenchError(f"{name} is not a file")
+    run = bench.bench_folder()
     kelvin = bench.env_number("SIGNOFF_TEMP") + 273.15
-    bench.write_spiceinit(run)
 
     # LNA small signal and noise
-    bench.simulate(run, "lna_small", lna_small_signal_deck(), ["lna_noise.txt", "lna_gain.txt", "lna_zout.txt"])
-    lna_output_psd, lna_input_psd, _ = bench.noise_run(run / "lna_noise.txt")
-    f_lna = noise.noise_factor(lna_input_psd, noise.thermal_psd(R_SOURCE, kelvin))
+    f_lna, z_out, lna_available, _ = bench.lna_stage(run, kelvin, lna_small_signal_deck(), ["lna_gain.txt"])
     lna_gain = abs(complex_printed(run / "lna_gain.txt", "gain"))
-    z_out = complex_printed(run / "lna_zout.txt", "zout")
-    if z_out.real <= 0:
-        raise bench.BenchError(f"LNA output resistance is {z_out.real:.3g} ohm")
-    # available gain to the output node's own resistance, as the noise bench splits the chain
-    source_psd_out = noise.thermal_psd(R_SOURCE, kelvin) * lna_output_psd / lna_input_psd
-    lna_available = source_psd_out / noise.thermal_psd(z_out.real, kelvin)
 
     # LNA two-tone
     lna_emf = model.dbm_to_emf(P_TONE)
@@ -169,19 +154,8 @@ def main():
     mix_iip3_v = two_tone_reading(tran["time"], tran["vif"], IF_TONES, float(np.sqrt(np.prod(node_tones))))
 
     # mixer noise at static LO states, from a source of the LNA's output resistance
-    inside = (tran["time"] >= WINDOW[0]) & (tran["time"] < WINDOW[1])
-    common_mode = float(np.mean(tran["vcm"][inside]))
-    states = bench.lo_states(float(np.max(np.abs(tran["vlo"][inside]))))
-    weights = noise.lo_state_weights(tran["time"], tran["vlo"], states, F_LO, *WINDOW)
-    sources = ("lopsrc", "lonsrc")
-    balanced = bench.static_lo_deck(common_mode, "op\nprint all > mix_op.txt\n", bench.nodeset(run / "tran_op.txt", sources))
-    bench.simulate(run, "mix_op", balanced, ["mix_op.txt"])
-    outputs = [bench.state_file(index) for index in range(states.size)]
-    start = bench.nodeset(run / "mix_op.txt")
-    bench.simulate(run, "mix_noise", bench.static_lo_deck(common_mode, bench.state_runs(common_mode, states), start), outputs)
-    mixer_psd = noise.weighted_psd(weights, [bench.noise_run(run / output)[0] for output in outputs])
-    reference_psd = noise.thermal_psd(z_out.real, kelvin) * mix_gain**2
-    f_mix = noise.dsb_noise_factor(mixer_psd + 2 * reference_psd, reference_psd)
+    mixer_psd = bench.mixer_noise(run, tran, WINDOW)[0]
+    f_mix = bench.mixer_noise_factor(mixer_psd, z_out.real, mix_gain, kelvin)
 
     # the model
     parameters = {

@@ -327,36 +327,43 @@ def env_number(name):
         raise BenchError(f"{name} is not a number ({os.environ[name]!r})") from None
 
 
-def main():
+def bench_folder():
+    """The run folder, checked with the files that signoff passes, and its .spiceinit written."""
     run = Path(os.environ.get("SIGNOFF_DIR", ""))
     if not run.is_dir():
         raise BenchError("SIGNOFF_DIR is not a folder")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(os.environ.get(name, "")).is_file():
             raise BenchError(f"{name} is not a file")
-    kelvin = env_number("SIGNOFF_TEMP") + 273.15
-    lo_dbm = env_number("SIGNOFF_LO_DBM")
     write_spiceinit(run)
+    return run
 
-    # LNA noise at its output, with the source's share, and the impedance there
-    simulate(run, "lna_noise", lna_noise_deck(), ["lna_noise.txt", "lna_zout.txt"])
-    lna_output_psd, lna_input_psd, lna_devices = noise_run(run / "lna_noise.txt")
-    source_psd_rf = noise.thermal_psd(R_SOURCE, kelvin) * lna_output_psd / lna_input_psd
-    f_lna = noise.noise_factor(lna_input_psd, noise.thermal_psd(R_SOURCE, kelvin))
+
+def lna_stage(run, kelvin, deck=None, outputs=()):
+    """LNA noise factor, impedance at its output, available gain into that impedance's
+    resistance, and its noise devices, from the LNA noise deck (or one built on it)."""
+    simulate(run, "lna_noise", deck or lna_noise_deck(), ["lna_noise.txt", "lna_zout.txt", *outputs])
+    output_psd, input_psd, devices = noise_run(run / "lna_noise.txt")
+    f_lna = noise.noise_factor(input_psd, noise.thermal_psd(R_SOURCE, kelvin))
     z_out = complex(printed_value(run / "lna_zout.txt", "zout_re"), printed_value(run / "lna_zout.txt", "zout_im"))
-    r_out = z_out.real
+    if z_out.real <= 0:
+        raise BenchError(f"LNA output resistance is {z_out.real:.3g} ohm")
+    source_psd_out = noise.thermal_psd(R_SOURCE, kelvin) * output_psd / input_psd
+    available = source_psd_out / noise.thermal_psd(z_out.real, kelvin)
+    return f_lna, z_out, available, devices
 
-    # conversion gain from the LNA output node and the LO waveform
-    simulate(run, "mix_tran", mixer_tran_deck(lo_dbm), ["mix_tran.txt", "tran_op.txt"])
-    tran = waveform.read_named_table(run / "mix_tran.txt")
-    lna_tone = abs(waveform.tone(tran["time"], tran["vlna"], F_RF, *WINDOW))
-    mix_gain_db = gain.conversion_gain_db(tran["time"], tran["vif"], F_IF, lna_tone, *WINDOW)
-    inside = (tran["time"] >= WINDOW[0]) & (tran["time"] < WINDOW[1])
+
+def mixer_noise(run, tran, window):
+    """Mixer and buffer output noise at the IF, weighted over static LO states that follow
+    the LO of a transient made by mixer_tran_deck.
+
+    Returns the weighted PSD, each device's weighted PSD, the LO peak and its common mode.
+    """
+    inside = (tran["time"] >= window[0]) & (tran["time"] < window[1])
     common_mode = float(np.mean(tran["vcm"][inside]))
     states = lo_states(float(np.max(np.abs(tran["vlo"][inside]))))
-    weights = noise.lo_state_weights(tran["time"], tran["vlo"], states, F_LO, *WINDOW)
+    weights = noise.lo_state_weights(tran["time"], tran["vlo"], states, F_LO, *window)
 
-    # mixer noise at static LO states
     # Some states do not find their operating point from scratch (the HBT thermal nodes
     # go NaN), so every state starts from the balanced operating point as a nodeset.
     # The balanced state itself stalled at ff, 2.375 V and 85 C (an HBT's thermal node
@@ -374,15 +381,38 @@ def main():
         state_psds.append(output_psd)
         for name, psd in devices.items():
             mixer_devices[name] = mixer_devices.get(name, 0.0) + weight * psd
-    mixer_psd = noise.weighted_psd(weights, state_psds)
+    return noise.weighted_psd(weights, state_psds), mixer_devices, float(states[-1]), common_mode
 
-    # Friis, with the stages split at the LNA output node
-    # The split needs a reference resistance there; r_out is used, and it cancels
-    # between the mixer's factor and the LNA's gain.
-    mix_gain = 10 ** (mix_gain_db / 20)
-    lna_gain = source_psd_rf / noise.thermal_psd(r_out, kelvin)
+
+def mixer_noise_factor(mixer_psd, r_out, mix_gain, kelvin):
+    """DSB factor of the mixer and buffer from a source of resistance r_out.
+
+    The chain is split at the LNA output node, and the split needs a reference
+    resistance there. r_out is used, and it cancels between this factor and the
+    LNA's available gain into it.
+    """
     reference_psd = noise.thermal_psd(r_out, kelvin) * mix_gain**2
-    f_mix = noise.dsb_noise_factor(mixer_psd + 2 * reference_psd, reference_psd)
+    return noise.dsb_noise_factor(mixer_psd + 2 * reference_psd, reference_psd)
+
+
+def main():
+    run = bench_folder()
+    kelvin = env_number("SIGNOFF_TEMP") + 273.15
+    lo_dbm = env_number("SIGNOFF_LO_DBM")
+
+    # LNA noise at its output, with the source's share, and the impedance there
+    f_lna, z_out, lna_gain, lna_devices = lna_stage(run, kelvin)
+    r_out = z_out.real
+
+    # conversion gain from the LNA output node and the LO waveform
+    simulate(run, "mix_tran", mixer_tran_deck(lo_dbm), ["mix_tran.txt", "tran_op.txt"])
+    tran = waveform.read_named_table(run / "mix_tran.txt")
+    lna_tone = abs(waveform.tone(tran["time"], tran["vlna"], F_RF, *WINDOW))
+    mix_gain_db = gain.conversion_gain_db(tran["time"], tran["vif"], F_IF, lna_tone, *WINDOW)
+
+    # mixer noise at static LO states, then Friis
+    mixer_psd, mixer_devices, lo_peak, common_mode = mixer_noise(run, tran, WINDOW)
+    f_mix = mixer_noise_factor(mixer_psd, r_out, 10 ** (mix_gain_db / 20), kelvin)
     f_total = noise.friis([f_lna, f_mix], [lna_gain])
 
     print("note: nf_dsb_db is a swept-DC-LO estimate from .noise, LNA and mixer combined by Friis")
@@ -392,7 +422,7 @@ def main():
     print(f"mix_gain_db = {mix_gain_db:.4f}")
     print(f"lna_r_out_ohm = {r_out:.3f}")
     print(f"note: impedance at the LNA output with the mixer on it is {z_out.real:.1f} {z_out.imag:+.1f}j ohm")
-    print(f"note: LO at the quad bases {states[-1]:.3f} V peak differential, common mode {common_mode:.3f} V")
+    print(f"note: LO at the quad bases {lo_peak:.3f} V peak differential, common mode {common_mode:.3f} V")
     print(f"note: LNA output noise from {ranking(lna_devices)}")
     print(f"note: mixer output noise from {ranking(mixer_devices)}")
 

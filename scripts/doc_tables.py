@@ -155,18 +155,23 @@ def characteristics(values):
     return table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Simulated on"], body)
 
 
+def vce_worst(spec, bench, name=lambda device: device):
+    """Largest V_CE over the bench's runs for each device name, and the run where it occurs."""
+    worst = {}
+    for folder in runs(spec, bench):
+        for entry in read_csv(folder / "vce_peaks.csv"):
+            key = name(entry["device"])
+            value = float(entry["vce_max_v"])
+            if key not in worst or value > worst[key][0]:
+                worst[key] = (value, folder.name.replace("_lo_dbm_", " LO "))
+    return worst
+
+
 def vce_summary(spec):
     """Largest V_CE of each HBT group (parallel copies merged) in normal mode and in TM=01."""
-    worst = {}
-    for column, bench in enumerate(("conv", "testmode")):
-        for folder in runs(spec, bench):
-            for entry in read_csv(folder / "vce_peaks.csv"):
-                group = re.sub(r"_\d+$", "", entry["device"].removeprefix("xdut."))
-                value = float(entry["vce_max_v"])
-                slot = worst.setdefault(group, [None, None])
-                if slot[column] is None or value > slot[column][0]:
-                    slot[column] = (value, folder.name.replace("_lo_dbm_", " LO "))
-    body = [[group] + [f"{cell[0]:.3f} ({cell[1]})" for cell in slots] for group, slots in sorted(worst.items())]
+    group = lambda device: re.sub(r"_\d+$", "", device.removeprefix("xdut."))
+    normal, test = vce_worst(spec, "conv", group), vce_worst(spec, "testmode", group)
+    body = [[key] + [f"{value:.3f} ({where})" for value, where in (normal[key], test[key])] for key in sorted(normal)]
     return table(["HBT", "Normal mode, -26 dBm", "TM=01"], body)
 
 
@@ -217,10 +222,9 @@ def fill(text, name, content):
     return text[:start + len(begin)] + "\n" + content + "\n" + text[stop:]
 
 
-def datasheet(spec, values, run):
+def datasheet(spec, values, run, stage_table, comparison):
     path = ROOT / "doc" / "datasheet.rst"
     text = path.read_text()
-    stage_table, comparison = model_tables(spec, values)
     text = fill(text, "run", f"The tables marked as generated come from {run}.\n")
     text = fill(text, "characteristics", characteristics(values))
     text = fill(text, "vce", vce_summary(spec))
@@ -264,13 +268,7 @@ def main():
 
     # V_CE of every HBT
     for bench, title in (("conv", "Normal mode at -26 dBm (conv)"), ("testmode", "TM=01 (testmode)")):
-        worst = {}
-        for folder in runs(spec, bench):
-            for entry in read_csv(folder / "vce_peaks.csv"):
-                value = float(entry["vce_max_v"])
-                if entry["device"] not in worst or value > worst[entry["device"]][0]:
-                    worst[entry["device"]] = (value, folder.name)
-        body = [[device, f"{value:.3f}", where.replace("_lo_dbm_", " LO ")] for device, (value, where) in sorted(worst.items())]
+        body = [[device, f"{value:.3f}", where] for device, (value, where) in sorted(vce_worst(spec, bench).items())]
         out += [f"V_CE peaks, {title}", "-" * len(f"V_CE peaks, {title}"), "",
                 "Each HBT's largest collector-emitter voltage over the corners and LO levels, and where it occurs.", "",
                 table(["device", "V_CE max (V)", "run"], body)]
@@ -293,7 +291,7 @@ def main():
             comparison]
 
     (ROOT / "doc" / "results.rst").write_text("\n".join(out))
-    datasheet(spec, values, args.run)
+    datasheet(spec, values, args.run, stage_table, comparison)
 
 
 if __name__ == "__main__":

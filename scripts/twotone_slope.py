@@ -3,10 +3,11 @@
 
 Run outside CI (`make twotone-slope`); it prints one line for each corner and LO level.
 """
-import csv
 import pathlib
 import subprocess
 import sys
+
+from sweeps import read_points
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/rxfront.toml"
@@ -20,14 +21,12 @@ def figures(corner):
     done = subprocess.run(["signoff", "sim", CONFIG, "twotone", "--corner", corner, "--at", at],
                           cwd=ROOT, capture_output=True, text=True)
     result = {}
-    for line in done.stdout.splitlines():
-        if not line.startswith(f"twotone {corner} "):
-            continue
-        where, _, values = line.partition(": ")
-        conditions = dict(word.split("=") for word in where.split()[2:])
-        numbers = dict(item.split("=") for item in values.split(", "))
-        key = (float(conditions["lo_dbm"]), float(conditions["ptone"]))
-        result[key] = {name: float(numbers[name]) for name in ("im3_dbv", "fundamental_dbv", "iip3_dbm")}
+    for (_, conditions), (numbers, reason) in read_points(done.stdout, "twotone").items():
+        conditions = dict(conditions)
+        if numbers is None:
+            sys.exit(f"error: twotone at {corner} {conditions} failed: {reason}")
+        key = (conditions["lo_dbm"], conditions["ptone"])
+        result[key] = {name: numbers[name] for name in ("im3_dbv", "fundamental_dbv", "iip3_dbm")}
     if done.returncode != 0 or len(result) != 2 * len(LEVELS):
         sys.exit(f"error: twotone at {corner} gave {len(result)} of {2 * len(LEVELS)} runs\n{done.stdout}{done.stderr}")
     return result
