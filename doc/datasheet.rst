@@ -32,7 +32,8 @@ common mode sits an rppd drop below VCC that follows R_D I_0, so the transconduc
 V_CE stays under 1.5 V at every corner. The IF followers run at 3 mA a side.
 
 The LNA, mixer and bias are drawn as one cell, the core (514 by 307 um), which passes
-the kit's DRC decks and LVS. Every transistor figure below is simulated with that core
+the kit's DRC decks and LVS (``signoff run signoff/core.toml --release`` at commit
+07c193c). Every transistor figure below is simulated with that core
 extracted from its layout, and with the limiter, IF buffer, test-mode block, mode
 logic and inductors as schematics.
 
@@ -212,7 +213,7 @@ Model cascade IIP3 (dBm)                       -8.63  -8.97    -7.86   -9.82    
 .. end of generated model stages
 
 The model's IIP3 against the twotone bench, which runs two tones through the whole
-circuit at the same frequencies and level:
+circuit with the core extracted, at the same frequencies and level:
 
 .. generated model iip3: scripts/doc_tables.py, do not edit below
 
@@ -323,8 +324,9 @@ Curves
 ------
 
 The curves below are drawn by ``make plots`` from the records of the sweeps, which are
-make targets outside CI. *Sweeps* gives each record as a table with the command and
-commit that made it. Every point is a simulation of the whole circuit with the core
+make targets outside CI, run at commit 25dcd69 (the S11 sweep at 538a196, with the
+same benches). *Sweeps* gives each record as a table with the command and commit that
+made it. Every point is a simulation of the whole circuit with the core
 extracted, at the six corners, and every point passed.
 
 Across the band the conversion gain falls by up to 0.63 dB from 2.4 to 2.5 GHz, to

@@ -296,7 +296,8 @@ filter a 25 MHz envelope more than a 10 MHz one. With the LNA then driven at -40
 tone, its own intercept read 1.3 dB higher (-3.27 against -4.60 dBm), because fifth-order
 terms already count at -30 dBm. The bench now uses the twotone bench's spacing and
 level, so every block sees the envelope and the drive that it sees in the chain. It
-reads -8.97 dBm at ss_cold. The rest of the difference comes from cross terms between
+reads -8.97 dBm at ss_cold (model of the extracted core, ``signoff run
+signoff/rxfront.toml --release`` at commit 07c193c). The rest of the difference comes from cross terms between
 the stages that a split at the LNA output cannot see, and is discussed with the
 comparison table in the datasheet.
 

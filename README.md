@@ -75,10 +75,11 @@ screen, the follower sinks entered a tenth of their size by the model's IIP3 (-1
 -24.6 dBm), the reserved mode code decoded as the test mode by the logic bench, and the
 crossed quad collectors by LVS of the drawn core.
 
-The drawn core passes `signoff run signoff/core.toml` (DRC clean, LVS match, S11 on the
-extracted core at every corner). It measures 514 by 307 um. `make rules` measures two of
-the kit's rules on it as margins: LU.b with 17.9 um to spare and the space beside wide
-metal with 0.16 um to spare. The crossings of the specification's ranges, run once
+The drawn core passes `signoff run signoff/core.toml --release` at commit 07c193c (DRC
+clean, LVS match, S11 on the extracted core at every corner). It measures 514 by 307 um.
+`make rules` measures two of the kit's rules on it as margins, and in the CI run at commit
+62f9bfa it read LU.b with 17.9 um to spare and the space beside wide metal with 0.16 um to
+spare. The crossings of the specification's ranges, run once
 outside CI, are in *Crossings*.
 
 ![Drawn core](doc/core_layout.png)
