@@ -1,6 +1,7 @@
 """Draws the core cell of akebi-rxfront: $PYTHON_EXE scripts/draw_core.py OUT.gds"""
 import os
 import sys
+from pathlib import Path
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
@@ -9,19 +10,36 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 
-# sizes in um: resistors (w, total l), capacitors (w, l), hv PMOS (total w, l, fingers)
-SIZE = {
-    "xcin": (40.8, 40.8), "xcc": (31.6, 31.6),
-    "xrl": (10, 2.04), "xrls": (6, 50.22), "xrf": (20, 1.27), "xcf": (45, 45), "xra": (1, 10.37), "xrb": (1, 8.435),
-    "xcb2": (51, 51), "xrem": (2, 6.63), "xremon": (2, 6.63), "xrm": (0.5, 192), "xrmon": (0.5, 192),
-    "xrbf": (1, 18.96), "xcm": (36, 36),
-    "xrea": (4, 44.54), "xreb": (4, 44.54), "xct": (23, 23), "xrr": (0.5, 96), "xrer": (2, 7.09),
-    "xrba": (1, 18.96), "xrbb": (1, 18.96), "xcbb": (40.8, 40.8), "xrdp": (2, 113.57), "xrdn": (2, 113.57),
-    "xcfp": (10, 10), "xcfn": (10, 10), "xrmm": (0.5, 96), "xremm": (1, 136.4),
-    "xrref": (1, 11.27), "xrs": (1, 11.27), "xrc": (1, 7.42),
-}
-MOS = {"xmpl": (70, 1, 14), "xmpm": (50, 1, 10), "xmpd": (40, 1, 8), "xmpo": (40, 1, 8),
-       "xmpi": (40, 1, 8), "xmpt": (2, 1, 1), "xmsw": (10, 0.45, 2)}
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
+
+
+def read_sizes(blocks):
+    """Device sizes by instance name from the block netlists, in um.
+
+    Resistors and MIM capacitors give (w, l), hv PMOS (w, l, ng) and HBTs Nx.
+    """
+    passive, mos, npn = {}, {}, {}
+    for block in blocks:
+        for line in (CIRCUITS / f"{block}.sp").read_text().splitlines():
+            words = line.split("$")[0].split()
+            if not words or not words[0].lower().startswith("x"):
+                continue
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            model = [word for word in words if "=" not in word][-1]
+            um = lambda key: float(params[key].rstrip("u"))
+            name = words[0].lower()
+            if any(name in table for table in (passive, mos, npn)):
+                raise SystemExit(f"error: instance {name} is in more than one block")
+            if model in ("rsil", "rppd", "cap_cmim"):
+                passive[name] = (um("w"), um("l"))
+            elif model == "sg13_hv_pmos":
+                mos[name] = (um("w"), um("l"), int(params["ng"]))
+            elif model == "npn13G2":
+                npn[name] = int(params["Nx"])
+    return passive, mos, npn
+
+
+SIZE, MOS, NX = read_sizes(["core", "lna", "mixer", "bias"])
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
