@@ -1,4 +1,5 @@
 """Draws the core cell of akebi-rxfront: $PYTHON_EXE scripts/draw_core.py OUT.gds"""
+import json
 import os
 import sys
 from pathlib import Path
@@ -47,8 +48,8 @@ layout.dbu = 0.001
 
 # Devices keep to Metal1 and Metal2. Wires run vertically on Metal3 and horizontally on
 # Metal4, so two wires only meet where a via is drawn. MIM plates are Metal5 and TopMetal1.
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 GATPOLY, CONT, NWELL, THICKOX = (5, 0), (6, 0), (31, 0), (44, 0)
 
 
@@ -61,6 +62,11 @@ class Block:
     def __init__(self, name):
         self.cell = layout.create_cell(name)
         self.owned = {}
+        self.terminals = []
+
+    def terminal(self, path, role, level, x1, y1, x2, y2):
+        """Marks a source or sink box of a wiring path for scripts/wire_report.py."""
+        self.terminals.append((path, role, level, x1, y1, x2, y2))
 
     def box(self, layer, x1, y1, x2, y2, net=None, metal=None):
         left, bottom = snap(min(x1, x2)), snap(min(y1, y2))
@@ -650,6 +656,8 @@ def draw_core():
         core.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(db.DVector(dx, dy))))
         for net, (level, x, y) in block_ports.items():
             ports[block.cell.name, net] = (level, x + dx, y + dy)
+        for path, role, level, x1, y1, x2, y2 in block.terminals:
+            core.terminal(path, role, level, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
     at = lambda block, net: ports[block, net][1:]
 
     # input DC block and coupling capacitor
@@ -706,3 +714,9 @@ if __name__ == "__main__":
     if problems:
         sys.exit("\n".join(problems))
     layout.write(sys.argv[1])
+
+    # terminals of the wiring paths, read by scripts/wire_report.py
+    paths = {}
+    for path, role, level, *box in core.terminals:
+        paths.setdefault(path, {"sources": [], "sinks": []})[role + "s"].append([level] + [round(v, 3) for v in box])
+    Path(sys.argv[1]).with_suffix(".paths.json").write_text(json.dumps({"cell": "core", "paths": paths}, indent=1))
