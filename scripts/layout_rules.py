@@ -11,8 +11,11 @@ LU_B_UM = 20.0
 
 # layer map
 ACTIV = (1, 0)
+CONT = (6, 0)
 NSD_BLOCK = (7, 21)
+METAL1 = (8, 0)
 PSD = (14, 0)
+TRANS = (26, 0)
 IND = (27, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
@@ -91,19 +94,24 @@ def lu_b(layout, cell):
     get = lambda layer: region(layout, cell, layer)
     dbu = layout.dbu
 
-    # Layers follow the kit's deck (ihp-sg13g2.drc and 7_2_latchup.drc) rather than
-    # the plain Activ/pSD/NWell split. PWell is also cut by PWell:block and the 1 nm
-    # DigiSub edge, and N+ Activ also excludes nSD:block. A tie needs no Cont, as in
-    # the deck's ptap, and the npn13G2 cell of the kit has none on its pSD ring.
+    # PWell and N+ Activ are derived as in the kit's latch-up rules rather than by the
+    # plain Activ/pSD/NWell split. PWell is also cut by PWell:block and the 1 nm
+    # DigiSub edge, and N+ Activ also excludes nSD:block.
     digisub = get(DIGISUB)
     digisub_edge = digisub - digisub.sized(-round(0.001 / dbu))
     no_pwell = get(NWELL) + get(PWELL_BLOCK) + digisub_edge
     activ = get(ACTIV)
     psd = get(PSD)
     nplus = (activ - psd - get(NSD_BLOCK) - no_pwell).merged()
-    ties = ((activ & psd) - no_pwell).merged()
+
+    # A tie here is pSD Activ in PWell that holds a Cont with Metal1 over it. The kit's
+    # rules take any pSD Activ, which lets the npn13G2 cell's uncontacted p+ ring pass
+    # as a tie although nothing connects it. Whatever lies inside TRANS belongs to the
+    # transistor, so it is cut away before we look for contacts.
+    contacts = get(CONT).inside(get(METAL1))
+    ties = ((activ & psd) - no_pwell - get(TRANS)).merged().covering(contacts)
     if ties.is_empty():
-        raise Unmeasurable("no substrate tie (pSD Activ outside NWell)")
+        raise Unmeasurable("no contacted substrate tie (pSD Activ outside NWell with a Cont under Metal1)")
     if nplus.is_empty():
         raise Unmeasurable("no N+ Activ outside NWell")
 

@@ -9,17 +9,24 @@ import pytest
 SCRIPT = Path(__file__).parent.parent / "scripts" / "layout_rules.py"
 
 ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK = (1, 0), (7, 21), (14, 0), (31, 0), (46, 21)
+CONT, TRANS = (6, 0), (26, 0)
 METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)
+
+
+def contact(x, y, metal=True):
+    shapes = [(CONT, (x - 0.08, y - 0.08, x + 0.08, y + 0.08))]
+    if metal:
+        # 0.3 um wide, so the pad never counts as a wide line
+        shapes.append((METAL1, (x - 0.15, y - 0.15, x + 0.15, y + 0.15)))
+    return shapes
+
 
 # Every layout starts from one tie with N+ 9 um away and one Metal1 pair with
 # 0.5 um to spare, so both rules can be measured whatever a test adds.
-BASE = [
-    (ACTIV, (0, 0, 1, 10)),
-    (PSD, (-0.2, -0.2, 1.2, 10.2)),
-    (ACTIV, (5, 2, 10, 8)),
-    (METAL1, (100, 0, 101, 10)),
-    (METAL1, (101.72, 0, 102, 10)),
-]
+TIE = [(ACTIV, (0, 0, 1, 10)), (PSD, (-0.2, -0.2, 1.2, 10.2))] + contact(0.5, 5)
+NPLUS = (ACTIV, (5, 2, 10, 8))
+METAL1_PAIR = [(METAL1, (100, 0, 101, 10)), (METAL1, (101.72, 0, 102, 10))]
+BASE = TIE + [NPLUS] + METAL1_PAIR
 
 
 def write_gds(path, shapes, cell="core"):
@@ -72,14 +79,53 @@ def test_lu_b_ignores_covered_activ(tmp_path, cover):
     assert result.returncode == 0
 
 
+RING = [(30, 0, 40, 1), (30, 9, 40, 10), (30, 0, 31, 10), (39, 0, 40, 10)]
+
+
+def ring(contacts=(), metal=True):
+    shapes = [(ACTIV, box) for box in RING] + [(PSD, box) for box in RING] + [(ACTIV, (34, 4, 36, 6))]
+    for x, y in contacts:
+        shapes += contact(x, y, metal)
+    return shapes
+
+
 def test_lu_b_ring_tie(tmp_path):
     # the middle of N+ inside a 10 um tie ring is 4 um from the ring
-    ring = [(300, 0, 310, 1), (300, 9, 310, 10), (300, 0, 301, 10), (309, 0, 310, 10)]
-    shapes = BASE[:2] + BASE[3:] + [(ACTIV, (304, 4, 306, 6))]
-    shapes += [(ACTIV, box) for box in ring] + [(PSD, box) for box in ring]
+    shapes = TIE + METAL1_PAIR + ring(contacts=[(30.5, 5)])
     result, values = run(write_gds(tmp_path / "ring.gds", shapes))
     assert values["lu_b_margin_um"] == pytest.approx(16.0, abs=0.002)
     assert result.returncode == 0
+
+
+@pytest.mark.parametrize("contacts, metal", [((), True), ([(30.5, 5), (39.5, 5)], False)])
+def test_lu_b_dead_ring(tmp_path, contacts, metal):
+    # a ring without contacts, or with contacts that no Metal1 reaches, is no tie,
+    # so the far edge of its N+ is 35 um from the tie at x = 1
+    shapes = TIE + METAL1_PAIR + ring(contacts, metal)
+    result, values = run(write_gds(tmp_path / "dead.gds", shapes))
+    assert values["lu_b_margin_um"] == pytest.approx(-15.0, abs=0.002)
+    assert place_x(result) == pytest.approx(36, abs=0.01)
+    assert result.returncode == 1
+
+
+def test_lu_b_dead_ring_alone(tmp_path):
+    result, values = run(write_gds(tmp_path / "alone.gds", METAL1_PAIR + ring()))
+    assert "lu_b_margin_um = none" in result.stdout
+    assert "contacted substrate tie" in result.stdout
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("marked, margin", [(False, 10.0), (True, -33.0)])
+def test_lu_b_tie_inside_trans(tmp_path, marked, margin):
+    # the far edge of the N+ is 10 um from the contacted p+ and 53 um from the tie at x = 1
+    device = [(ACTIV, (42, 2, 44, 8)), (PSD, (41.8, 1.8, 44.2, 8.2))] + contact(43, 5)
+    shapes = BASE + device + [(ACTIV, (52, 2, 54, 8))]
+    if marked:
+        shapes.append((TRANS, (40, 0, 50, 10)))
+    result, values = run(write_gds(tmp_path / "trans.gds", shapes))
+    assert values["lu_b_margin_um"] == pytest.approx(margin, abs=0.002)
+    assert place_x(result) == pytest.approx(54, abs=0.01)
+    assert result.returncode == (1 if marked else 0)
 
 
 # spacing beside wide metal
@@ -140,7 +186,7 @@ def test_missing_file(tmp_path):
 
 
 def test_no_tie(tmp_path):
-    result, values = run(write_gds(tmp_path / "notie.gds", BASE[2:]))
+    result, values = run(write_gds(tmp_path / "notie.gds", [NPLUS] + METAL1_PAIR))
     assert "lu_b_margin_um = none" in result.stdout
     assert "lu_b_margin_um" not in values
     assert result.returncode != 0
@@ -160,6 +206,6 @@ def test_unreadable_input(tmp_path):
 
 
 def test_no_wide_line(tmp_path):
-    result, _ = run(write_gds(tmp_path / "nometal.gds", BASE[:3]))
+    result, _ = run(write_gds(tmp_path / "nometal.gds", TIE + [NPLUS]))
     assert "wide_spacing_margin_um = none" in result.stdout
     assert result.returncode != 0
