@@ -7,7 +7,7 @@ CORE_GDS := build/core.gds
 
 DEPS := numpy scipy scikit-rf pytest klayout matplotlib
 
-.PHONY: help all deps netlists layout rules check-generated pytest signoff test typical pending \
+.PHONY: help all deps netlists layout rules wires check-generated pytest signoff test typical pending \
 	constants crossings twotone-slope plots flow sweeps sweep-iip3 sweep-lo sweep-rf sweep-s11 sweep-nf sweep-twotone
 
 help:
@@ -17,6 +17,7 @@ help:
 	@echo "make layout         draw the core into $(CORE_GDS)"
 	@echo "make flow           tm_decode through the stock OpenROAD flow: routing violations, slow and fast slack"
 	@echo "make rules          LU.b and wide-metal spacing margins of the drawn core"
+	@echo "make wires          resistance of the drawn core's wiring paths against their limits and the top level's estimates"
 	@echo "make signoff        signoff run on every configuration, then the bench times"
 	@echo "make pending        print signoff/pending"
 	@echo "make constants      re-freeze the test-mode constants from the typical corner"
@@ -51,6 +52,9 @@ flow:
 rules: layout
 	$(PYTHON) scripts/layout_rules.py $(CORE_GDS) --cell core
 
+wires: layout
+	$(PYTHON) scripts/wire_report.py $(CORE_GDS) --paths build/core.paths.json --check-top circuits/rxfront.sp
+
 # generated files must match their generators
 check-generated: netlists
 	git diff --exit-code -- circuits/tm_decode.sp benches/probes tests/cases/tm_decode_vectors.txt
@@ -69,7 +73,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: deps check-generated pytest rules signoff pending
+test: deps check-generated pytest rules wires signoff pending
 
 typical: deps layout
 	signoff sim signoff/rxfront.toml conv --corner tt

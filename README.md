@@ -79,7 +79,11 @@ The drawn core passes `signoff run signoff/core.toml --release` at commit 07c193
 clean, LVS match, S11 on the extracted core at every corner). It measures 514 by 307 um.
 `make rules` measures two of the kit's rules on it as margins, and in the CI run at commit
 62f9bfa it read LU.b with 17.9 um to spare and the space beside wide metal with 0.16 um to
-spare. The crossings of the specification's ranges, run once
+spare. `make wires` solves each wiring path of the core as a resistive mesh on its drawn
+metal and vias, with the sheet and via resistance of the kit's Magic extraction rules
+(extract style ngspice, typical and the high-end variant hrhc). The high-end figure must
+stay within the path's limit, and the typical figure must equal the path's wire estimate
+in the top level. The crossings of the specification's ranges, run once
 outside CI, are in *Crossings*.
 
 ![Drawn core](doc/core_layout.png)
@@ -107,7 +111,7 @@ command, which is the project's sign-off (see Sign-off above).
 ```
 make help       # every target with a line on what it does
 make typical    # the whole chain at typical: gain (conv), NF (noise), S11 (s11)
-make test       # packages, generated files, pytest, layout and rule margins, signoff run on every configuration, pending list
+make test       # packages, generated files, pytest, layout, rule margins and wiring resistance, signoff run on every configuration, pending list
 ```
 
 `make test` is what CI runs. It prints each bench's run time after the sign-off run.
