@@ -11,7 +11,7 @@ chain: the whole front end from a supply ramp, mode set through the logic, then 
 .param atest_amp = 0
 .param atest_ac = 0
 
-* supplies and the bench bias ramp up together in 2 ns
+* supplies ramp up in 2 ns, the bench bias current is on from the start
 vcc vcc 0 pwl(0 0 2n {vdd})
 vddd vddd 0 pwl(0 0 2n {vddd})
 * mode pins driven low by the tester, TM = 00

@@ -73,7 +73,7 @@ QUIET_LIMITER = """\
 * limiter with its LO pins quiet behind 50 ohm
 rlop lop 0 50
 rlon lon 0 50
-xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
+xlo lop lon lodp lodn ilo tsth vcc 0 lo_limiter
 """
 
 
@@ -134,7 +134,7 @@ vlop lopsrc 0 dc 0 sin(0 {alo / 2} {F_LO})
 vlon lonsrc 0 dc 0 sin(0 {-alo / 2} {F_LO})
 rlop lopsrc lop 50
 rlon lonsrc lon 50
-xlo lop lon lodp lodn ilo tsth tstl vcc 0 lo_limiter
+xlo lop lon lodp lodn ilo tsth vcc 0 lo_limiter
 
 .save v(ifp) v(ifn) v(lodp) v(lodn) v(lnaout)
 .options method=gear reltol=1e-4

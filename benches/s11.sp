@@ -36,8 +36,9 @@ op
 * Q1 small-signal parameters
 * The extracted core merges Q1's 32 devices into one unnamed device, so the record
 * comes from a lone Nx=10 unit biased at a 32nd of Q1's emitter current (read across
-* L_e's series resistance) and at Q1's collector-base voltage.
-let q1_ie = v(xdut.xpath.lnae)/@r.xdut.xpath.xle.r1[resistance]
+* L_e's series resistance) and at Q1's collector-base voltage. L_e also carries the
+* mirror and the monitor, 16 emitters each beside Q1's 320 at the same density.
+let q1_ie = (320/352)*v(xdut.xpath.xle.mid)/@r.xdut.xpath.xle.r1[resistance]
 let q1_vcb = v(xdut.xpath.xcore.xlna_mid) - v(xdut.xpath.lnab)
 let unit_ie = q1_ie/32
 alter iunit dc = $&unit_ie

@@ -22,25 +22,30 @@ vforce atest 0 1.2
 .control
 set num_threads=1
 op
-* LNA and mixer currents from the drops across L_e and L_T, which sit outside the core
-let i_lna = v(xdut.xpath.lnae)/@r.xdut.xpath.xle.r1[resistance]
-let i_mix = v(xdut.xpath.tail)/@r.xdut.xpath.xlt.r1[resistance]
+* LNA and mixer currents from the drops across the series resistance of L_e and L_T,
+* which sit outside the core. L_e carries Q1's 320 emitters and the mirror's and
+* monitor's 16 each at one density.
+let i_lna = (320/352)*v(xdut.xpath.xle.mid)/@r.xdut.xpath.xle.r1[resistance]
+let i_mix = v(xdut.xpath.xlt.mid)/@r.xdut.xpath.xlt.r1[resistance]
 let i_mon = -i(vforce)
 let monitor_error_pct = 100*(i_mon/((i_lna + i_mix)/20) - 1)
 let i_mon_ua = 1e6*i_mon
+let i_lna_ua = 1e6*i_lna
 * Shell variables carry the figures across the second operating point.
 set i_mon_ua = "$&i_mon_ua"
 set monitor_error_pct = "$&monitor_error_pct"
 set i_lna_mon = "$&i_lna"
+set i_lna_ua = "$&i_lna_ua"
 
 * the same operating point in normal mode, for the bias shift
 alterparam tm1_level = 0
 reset
 op
-let i_lna_normal = v(xdut.xpath.lnae)/@r.xdut.xpath.xle.r1[resistance]
+let i_lna_normal = (320/352)*v(xdut.xpath.xle.mid)/@r.xdut.xpath.xle.r1[resistance]
 let i_atest_normal_ua = 1e6*abs(i(vforce))
 let bias_shift_pct = 100*($i_lna_mon/i_lna_normal - 1)
 echo "i_mon_ua = $i_mon_ua"
+echo "i_lna_ua = $i_lna_ua"
 echo "monitor_error_pct = $monitor_error_pct"
 echo "bias_shift_pct = $&bias_shift_pct"
 echo "i_atest_normal_ua = $&i_atest_normal_ua"

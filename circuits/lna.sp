@@ -62,23 +62,28 @@ xcb2 vb2 GND cap_cmim w=51u l=51u          $ 4 pF, an RF ground at 16 ohm that s
 
 * bias mirror
 * The mirror base is fed through 20 x R_BF, so both base drops are equal and the
-* ratio holds whatever beta does over the corners.
+* ratio holds whatever beta does over the corners. Its emitters sit on Q1's own
+* emitter node, so L_e's loss and the emitter wiring are shared and not replicated.
+* Every base current of the array comes out of the reference, so Q1 carries
+* 20 I_ILNA/(1 + 22/beta): 3.58 mA at tt and about 6% less at ss_hot, where beta is
+* near 300 against 800.
 * Four units spread through Q1's array: the kit gives every instance the same
 * mismatch sigma whatever its Nx, so more instances average the reference.
-xqm_1 IBL bm em GND npn13G2 Nx=4           $ 16 emitters in all, 1:20 to Q1
-xqm_2 IBL bm em GND npn13G2 Nx=4
-xqm_3 IBL bm em GND npn13G2 Nx=4
-xqm_4 IBL bm em GND npn13G2 Nx=4
-xrem em GND GND rsil w=2u l=6.63u b=0      $ 28 ohm, 20 x the 1.4 ohm loss of L_e under Q1
+xqm_1 IBL bm E GND npn13G2 Nx=4            $ 16 emitters in all, 1:20 to Q1
+xqm_2 IBL bm E GND npn13G2 Nx=4
+xqm_3 IBL bm E GND npn13G2 Nx=4
+xqm_4 IBL bm E GND npn13G2 Nx=4
 xrm IBL bm GND rppd w=0.5u l=192u b=0      $ 100 kohm, 20 x R_BF
 xrbf IBL B GND rppd w=1u l=18.96u b=0      $ R_BF 5 kohm, under 0.1 dB of NF as a shunt at the input
 xcm IBL GND cap_cmim w=36u l=36u           $ 2 pF, shorts the mirror's own noise at RF
 
-* 1/20 monitor
-xqmon_1 MONC bmon emon GND npn13G2 Nx=4    $ same four units as the mirror
-xqmon_2 MONC bmon emon GND npn13G2 Nx=4
-xqmon_3 MONC bmon emon GND npn13G2 Nx=4
-xqmon_4 MONC bmon emon GND npn13G2 Nx=4
-xremon emon GND GND rsil w=2u l=6.63u b=0  $ as xrem
+* 1/20 monitor on Q1's emitter node
+* A part with L_e or Q1's emitter path open reads no LNA current here. The base
+* feed is the mirror's, not Q1's base: a monitor that saturates then draws its
+* extra base current from IBL through 100 kohm instead of starving Q1.
+xqmon_1 MONC bmon E GND npn13G2 Nx=4       $ same four units as the mirror
+xqmon_2 MONC bmon E GND npn13G2 Nx=4
+xqmon_3 MONC bmon E GND npn13G2 Nx=4
+xqmon_4 MONC bmon E GND npn13G2 Nx=4
 xrmon IBL bmon GND rppd w=0.5u l=192u b=0  $ as xrm
 .ends lna

@@ -1,5 +1,5 @@
 * CML LO limiter for the Gilbert mixer switching quad
-.subckt lo_limiter LOP LON OUTP OUTN IREF HOLD HOLDB VCC GND
+.subckt lo_limiter LOP LON OUTP OUTN IREF HOLD VCC GND
 
 * input termination and coupling
 XRTERM LOP LON GND rppd w=10u l=3.58u b=0          $ 100 ohm differential match
@@ -16,8 +16,8 @@ XRBP BIAS BASEP GND rppd w=0.5u l=19.2u b=0        $ 10k, high against the pin s
 XRBN BIAS BASEN GND rppd w=0.5u l=19.2u b=0        $ 10k, matches XRBP
 
 * hold
-* HOLD pulls BASEN about 0.3 V below BASEP through a 10k/36k divider, which is
-* enough to switch both stages fully with the LO quiet. HOLDB is left unconnected.
+* HOLD pulls BASEN about 0.4 V below BASEP through a 10k/36k divider, which is
+* enough to switch both stages fully with the LO quiet.
 XRHOLD BASEN HOLDPULL GND rppd w=0.5u l=69.8u b=0  $ 36k, sets the hold offset
 XMHOLD HOLDPULL HOLD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ minimum size, on-resistance small against 36k
 

@@ -115,10 +115,10 @@ Noise bench on a stale copy of the wiring
 The noise bench and the stability deck had their own copy of the top-level
 wiring, and the noise bench kept the old 5.4 pF DC block, 3.5 nH L_b and 3 pF
 coupling capacitor after the chain fix above. The DSB NF it printed (2.71 dB at
-tt) was therefore not the product's. The top level now has two sub-levels,
-rf_input (DC block, L_b, L_e, LNA) and if_chain (coupling capacitor, mixer, L_T,
-IF buffer and their wire load estimates), which both benches instantiate, so the
-values exist once. The NF at tt is 3.01 dB with the product's netlist.
+tt) was therefore not the product's. The top level now has one sub-level,
+rx_path (the core with L_b, L_e and L_T, the IF buffer and the wire estimates
+outside the core), which both benches instantiate, so the values exist once. The
+NF at tt was 3.01 dB with the product's netlist at the time.
 
 ATEST DC block in the noise transient
 -------------------------------------

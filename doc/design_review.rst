@@ -28,7 +28,7 @@ Findings of the first review
    * - DR-1
      - Transconductor V_CE above 1.5 V at the fast corners (1.71 V at ff_hot, -26 dBm) because the LO common mode followed VCC.
      - serious
-     - The limiter's output common mode sits 0.3 V + 0.8 R_D I_0 below VCC, its varying part from rsil shift resistors carrying currents ratioed to the bench reference.
+     - The limiter's output common mode sits 0.3 V + 0.8 R_D I_0 below VCC, its varying part from rppd shift resistors carrying currents ratioed to the bench reference, so that it follows R_D I_0, which the bench current in rppd also sets.
      - Rows vce and vce_testmode at every corner and both LO levels, run. V_CE of every HBT in Results.
    * - DR-2
      - Idle LNA in TM=01 leaves Q1's V_CE set by leakage (1.55 to 1.69 V).

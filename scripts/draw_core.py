@@ -52,6 +52,11 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0),
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 GATPOLY, CONT, NWELL, THICKOX = (5, 0), (6, 0), (31, 0), (44, 0)
 
+# cut size, space and least enclosure by level: Via1 to Via4, TopVia1, TopVia2
+CUT = {1: (0.19, 0.22, 0.06), 2: (0.19, 0.22, 0.06), 3: (0.19, 0.22, 0.06), 4: (0.19, 0.22, 0.06),
+       5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 0.5)}
+WIDE_ARRAY_SPACE = 0.29
+
 
 def snap(value):
     return round(value * 200) / 200
@@ -112,6 +117,45 @@ class Block:
         for k in range(low, high):
             self.via(k, net, x, y, n)
 
+    def fill(self, level, x1, y1, x2, y2, inset=None):
+        """Fills a box with cuts from metal level to level + 1, centred; returns the count."""
+        size, space, edge = CUT[level]
+        edge = edge if inset is None else inset
+        width, height = x2 - x1 - 2 * edge, y2 - y1 - 2 * edge
+        count = lambda span, gap: int((span + gap) / (size + gap) + 1e-6)
+        pitch_x = pitch_y = size + space
+        across, up = count(width, space), count(height, space)
+        if level <= 4 and across > 3 and up > 3:
+            # arrays over 3 by 3 need the wider space in one direction
+            pitch_y = size + WIDE_ARRAY_SPACE
+            up = count(height, WIDE_ARRAY_SPACE)
+        if across < 1 or up < 1:
+            raise SystemExit(f"error: no room for a cut at level {level} in ({x1}, {y1}, {x2}, {y2})")
+        left = x1 + (x2 - x1 - (across - 1) * pitch_x - size) / 2
+        bottom = y1 + (y2 - y1 - (up - 1) * pitch_y - size) / 2
+        for i in range(across):
+            for j in range(up):
+                vx, vy = left + i * pitch_x, bottom + j * pitch_y
+                self.box(VIA[level], vx, vy, vx + size, vy + size)
+        return across * up
+
+    def plate(self, net, x1, y1, x2, y2, low, high):
+        """The same box on every metal from low to high, with cuts filling it between them."""
+        for level in range(low, high + 1):
+            self.metal(level, net, x1, y1, x2, y2)
+        for level in range(low, high):
+            self.fill(level, x1, y1, x2, y2)
+
+    def riser(self, net, x, y, low, high):
+        """Via stack from metal low up to high with pads large enough for the top vias."""
+        for level in range(low, min(high, 5)):
+            self.via(level, net, x, y, 3)
+        if high >= 6:
+            self.plate(net, x - 1.05, y - 1.05, x + 1.05, y + 1.05, 5, 6)
+        if high >= 7:
+            self.metal(7, net, x - 1.05, y - 1.05, x + 1.05, y + 1.05)
+            self.fill(6, x - 1.05, y - 1.05, x + 1.05, y + 1.05)
+
     def place(self, pcell, params, x, y, trans=0, mirror=False):
         # the offset must go in as a vector: DTrans(3, 0) alone is a rotation code
         cell = layout.create_cell(pcell, "SG13_dev", params)
@@ -122,11 +166,11 @@ class Block:
         layer = METAL[level]
         self.cell.shapes(layout.layer(layer[0], 25)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
-    def npn(self, x, y, nx, c, b, e, cx=(), bx=(), ex=(), top=4, n=2):
+    def npn(self, x, y, nx, c, b, e, cx=(), bx=(), ex=(), top=4, n=2, reach=2.9):
         self.place("npn13G2", {"Nx": nx}, x, y)
         right = x + (nx - 1) * 1.85
-        self.metal(1, c, x - 1.5, y + 1.02, right + 1.5, y + 2.9)
-        self.metal(1, b, x - 1.5, y - 2.9, right + 1.5, y - 1.02)
+        self.metal(1, c, x - 1.5, y + 1.02, right + 1.5, y + reach)
+        self.metal(1, b, x - 1.5, y - reach, right + 1.5, y - 1.02)
         self.owned.setdefault(2, []).append((e, db.DBox(x - 0.925, y - 0.785, right + 0.925, y + 0.77)))
         for sx in cx:
             self.stack(c, sx, y + 2.0, 1, top, n)
@@ -219,166 +263,247 @@ def stripes(name, count):
     return w, snap(l / count)
 
 
+# lanes of the mirror and monitor units: offset from their row, metal, and trunk x on the right
+LANES = {"IBL": 5.6, "MONC": 7.0, "bm": -5.6, "bmon": -7.0}
+LANE_LEVEL = {"IBL": 3, "MONC": 4, "bm": 3, "bmon": 4}
+TRUNK = {"IBL": 206.0, "MONC": 207.6, "bm": 209.2, "bmon": 210.8}
+BUNDLE = {"IBL": -8.0, "bm": -9.2, "bmon": -10.4}
+
+
 def draw_lna():
     lna = Block("lna")
-    pitch_x, pitch_y = 26.0, 9.6
+    pitch_x, pitch_y, rows, cols = 26.0, 13.0, 5, 8
     mirror = {(1, 1), (6, 1), (1, 3), (6, 3)}
     monitor = {(3, 1), (4, 1), (3, 3), (4, 3)}
-    bundle = {"IBL": -5.0, "bm": -6.2, "em": -7.4, "MONC": -8.6, "bmon": -9.8, "emon": -11.0}
-    reach = {}
+    end = (cols - 1) * pitch_x + (NX["xq1_1"] - 1) * 1.85 + 0.925 + 1.0
+    cascode = rows * pitch_y
 
-    # Q1 array with the mirror and monitor units inside
-    # Both sets of four Nx=4 units share the centroid of the 8 by 5 array. Their lanes run
-    # down on Metal3 between the Q1 via stacks, which sit at the ends of each device.
-    for row in range(5):
+    # Q1 array with the mirror and monitor units spread through it
+    # Every unit, Q1's own and the mirror's and monitor's, takes its emitter bar straight up
+    # to a TopMetal1 island and the TopMetal2 strip of its row. The bases of Q1 rise to a
+    # TopMetal1 band under each row, and the collectors to a Metal5 band over it, so no two
+    # of the three overlap on neighbouring levels (150 fF from base to emitter cost 0.5 dB).
+    for row in range(rows):
         y = row * pitch_y
-        for col in range(8):
-            x = col * pitch_x
-            if (col, row) in mirror or (col, row) in monitor:
-                nets = ("IBL", "bm", "em") if (col, row) in mirror else ("MONC", "bmon", "emon")
-                lanes = [x + 5.2, x + 6.4, x + 7.6] if row == 1 else [x + 8.8, x + 10.0, x + 11.2]
-                lna.npn(x + 5.55, y, 4, *nets, cx=lanes[:1], bx=lanes[1:2], ex=lanes[2:], top=3)
-                for lane, net, start in zip(lanes, nets, (y + 2, y - 2, y)):
-                    lna.vwire(3, net, lane, start, bundle[net], 0.5)
-                    lna.via(3, net, lane, bundle[net])
-                    reach.setdefault(net, []).append(lane)
+        for col in range(cols):
+            special = (col, row) in mirror or (col, row) in monitor
+            nx = NX["xqm_1"] if special else NX["xq1_1"]
+            x = col * pitch_x + (5.55 if special else 0)
+            left, right = x - 0.925, x + (nx - 1) * 1.85 + 0.925
+            if not special:
+                lna.npn(x, y, nx, "mid", "B", "E", reach=4.0)
+                lna.plate("B", left, y - 4.0, right, y - 3.1, 2, 4)
+                lna.fill(1, left, y - 4.0, right, y - 3.1)
+                lna.metal(5, "B", left, y - 4.82, right, y - 3.1)
+                lna.fill(4, left, y - 4.0, right, y - 3.1)
+                lna.fill(5, left + 0.1, y - 4.72, right - 0.1, y - 3.62, inset=0)
+                lna.plate("mid", left, y + 3.1, right, y + 4.0, 2, 4)
+                lna.fill(1, left, y + 3.1, right, y + 4.0)
+                lna.fill(4, left, y + 3.1, right, y + 4.0)
+                lna.terminal("lna_base", "source", 1, left, y - 4.0, right, y - 3.1)
+                lna.terminal("lna_cascode", "source", 1, left, y + 3.1, right, y + 4.0)
             else:
-                ends = (x + 1.0, x + 15.6)
-                lna.npn(x, y, 10, "mid", "B", "E", cx=ends, bx=ends, ex=ends)
-        # Narrow tracks keep the B, E and mid runs 1.1 um apart: at 0.7 um their coupling
-        # added about 150 fF across Q1's base and emitter and cost 0.5 dB of gain.
-        lna.hwire(4, "mid", y + 2, -8.3, 206.2, 1.0)
-        lna.hwire(4, "E", y, -8.3, 206.2, 0.8)
-        lna.hwire(4, "B", y - 2, -8.3, 206.2, 1.0)
-        for net, x, dy in (("B", -4.5, -2), ("E", -6.3, 0), ("mid", -8.3, 2), ("E", 206.2, 0), ("mid", 204.0, 2)):
-            lna.via(3, net, x, y + dy)
+                # lanes in the gaps above and below the unit, out to the trunks on the right
+                collector, base = ("IBL", "bm") if (col, row) in mirror else ("MONC", "bmon")
+                lna.npn(x, y, nx, collector, base, "E", reach=4.0)
+                drop_x = left + 0.7
+                # cuts clear of the cell's own contact rows
+                for net, y1, y2, cuts in ((collector, y + 3.1, y + 4.0, (y + 3.1, y + 4.0)),
+                                          (base, y - 4.0, y - 3.1, (y - 4.0, y - 3.1))):
+                    lna.metal(2, net, left, y1, right, y2)
+                    lna.fill(1, left, cuts[0], right, cuts[1])
+                    lane = y + LANES[net]
+                    lna.vwire(2, net, drop_x, min(y1 + 0.4, lane), max(y2 - 0.4, lane), 0.8)
+                    lna.stack(net, drop_x, lane, 2, LANE_LEVEL[net])
+            lna.plate("E", left, y - 0.5, right, y + 0.5, 2, 5)
+            lna.metal(6, "E", left, y - 0.95, right, y + 0.95)
+            lna.fill(5, left, y - 0.95, right, y + 0.95)
+            lna.fill(6, left, y - 0.95, right, y + 0.95)
+            lna.terminal("lna_emitter", "source", 2, left, y - 0.785, right, y + 0.77)
+
+        # row bands
+        lna.metal(5, "mid", -11.8, y + 3.1, 213.3, y + 6.0)
+        lna.metal(6, "B", -30.0, y - 5.2, end, y - 3.2)
+        lna.metal(7, "E", -22.0, y - 1.6, end, y + 1.6)
+        if row in (1, 3):
+            for net, offset in LANES.items():
+                lane = y + offset
+                first = 1 * pitch_x + 5.55 - 0.925 + 0.7
+                if LANE_LEVEL[net] == 3:
+                    lna.hwire(3, net, lane, first, 202.0)
+                    lna.via(3, net, 202.0, lane)
+                    lna.hwire(4, net, lane, 202.0, TRUNK[net])
+                else:
+                    lna.hwire(4, net, lane, first, TRUNK[net])
+                lna.via(3, net, TRUNK[net], lane)
+
+    # spines: emitter strips on TopMetal2 and base bands on TopMetal1 to the left,
+    # collector bands on Metal5 to both sides and up to the cascode
+    lna.metal(7, "E", -22.0, -30.0, -12.0, (rows - 1) * pitch_y + 1.6)
+    lna.metal(7, "E", -33.0, -30.0, -12.0, -20.0)
+    lna.metal(5, "mid", -11.8, 3.1, -2.0, cascode + 0.77)
+    lna.metal(5, "mid", 203.5, 3.1, 213.3, cascode + 0.77)
+
+    # The collector bands join the cascode through the sides only: a strap between the
+    # columns would pass under a base band and add to Q1's C_mu.
+    top_band = (rows - 1) * pitch_y + 6.0
+    lna.metal(5, "mid", -11.8, top_band - 0.1, 213.3, cascode + 0.77)
+
+    # substrate ties: a contacted ptap ring around the array and a strip in every gap
+    # between rows, so that no device is more than 7 um from a tie
+    strips = [-6.0] + [row * pitch_y + 6.2 for row in range(rows)]
+    for y in strips:
+        lna.tap(-4.8, y, 208.2, 1.0)
+    for below, above in zip(strips, strips[1:]):
+        for x in (-4.8, 202.4):
+            lna.tap(x, below + 1.4, 1.0, above - below - 1.8)
+            lna.metal(1, "GND", x + 0.08, below + 0.9, x + 0.92, above + 0.1)
 
     # cascode row, tap diodes beside it
-    y = 5 * pitch_y
+    y = cascode
     for col in range(2, 6):
-        ends = (col * pitch_x + 1.0, col * pitch_x + 15.6)
-        lna.npn(col * pitch_x, y, 10, "OUT", "vb2", "mid", cx=ends, bx=ends, ex=ends)
-    lna.hwire(4, "OUT", y + 2, 52.5, 150, 1.4)
-    lna.hwire(4, "mid", y, -8.3, 206.2, 1.2)
-    for x in (-8.3, 204.0):
-        lna.via(3, "mid", x, y)
-    lna.npn(160, y, 1, "vb2", "vb2", "tap1", cx=(159.0,), bx=(159.0,), ex=(161.0,), top=3)
-    lna.via(3, "vb2", 159.0, y - 2)
-    lna.vwire(3, "vb2", 159.0, y - 2, y + 2)
-    lna.npn(186, y, 1, "tap1", "tap1", "tap2", cx=(185.0,), bx=(185.0,), ex=(187.0,), top=3)
+        x = col * pitch_x
+        left, right = x - 0.925, x + (NX["xq2_1"] - 1) * 1.85 + 0.925
+        lna.npn(x, y, NX["xq2_1"], "OUT", "vb2", "mid", reach=4.0)
+        lna.plate("mid", left, y - 0.5, right, y + 0.5, 2, 4)
+        lna.fill(4, left, y - 0.5, right, y + 0.5)
+        lna.plate("vb2", left, y - 4.0, right, y - 3.1, 2, 3)
+        lna.fill(1, left, y - 4.0, right, y - 3.1)
+        lna.metal(2, "OUT", left, y + 3.1, right, y + 4.0)
+        lna.fill(1, left, y + 3.1, right, y + 4.0)
+        lna.terminal("lna_cascode", "sink", 2, left, y - 0.785, right, y + 0.77)
+        lna.terminal("lna_out", "source", 1, left, y + 3.1, right, y + 4.0)
+    lna.metal(5, "mid", -11.8, y - 0.785, 213.3, y + 0.77)
+    lna.metal(3, "vb2", 0.6, y - 4.0, 159.0, y - 3.1)
+    lna.npn(160, y, NX["xd1"], "vb2", "vb2", "tap1", cx=(159.0,), bx=(159.0,), ex=(161.0,), top=3)
+    lna.vwire(3, "vb2", 159.0, y - 3.55, y + 2)
+    lna.npn(186, y, NX["xd2"], "tap1", "tap1", "tap2", cx=(185.0,), bx=(185.0,), ex=(187.0,), top=3)
     lna.vwire(3, "tap1", 185.0, y - 2, y + 8)
     lna.vwire(3, "tap1", 161.0, y, y + 8)
     lna.hwire(4, "tap1", y + 8, 161.0, 185.0)
     for x in (161.0, 185.0):
         lna.via(3, "tap1", x, y + 8)
 
-    # edge columns of the array
-    lna.vwire(3, "mid", -8.3, 2, 5 * pitch_y, 1.4)
-    lna.vwire(3, "E", 206.2, 0, 4 * pitch_y, 1.4)
-    lna.vwire(3, "mid", 204.0, 2, 5 * pitch_y, 1.4)
+    # collector band of the cascode, Metal2 and Metal3 as one sheet, out to the coupling capacitor
+    band = (50.5, y + 3.1, 150.5, y + 8.9)
+    lna.plate("OUT", *band, 2, 3)
+    lna.plate("OUT", 146.5, y + 3.5, 150.5, y + 6.5, 3, 4)
+    lna.metal(4, "OUT", 146.5, y + 3.5, 216.0, y + 6.5)
 
-    # load, supply filter and cascode base string
-    base = 61.0
-    rail = base + max([SIZE[name][1] for name in ("xrl", "xrf", "xra", "xrb")] + [stripes("xrls", 3)[1]]) + 3
-    vccl, vcc_rail, gnd_rail = rail, rail + 2, rail + 4
-    w, l = SIZE["xrl"]
-    middle, vccl1 = lna.res("rppd", 60, base, w, l, 1, "rlmid", "vccl", shift=(-3, 3))
-    drop(lna, "rlmid", *middle, base - 4)
-    drop(lna, "vccl", *vccl1, vccl)
+    # load, then R_L's rppd half and the supply filter stacked on it
+    base = y + 11.0
     w, part = stripes("xrls", 3)
-    out, middle = lna.res("rsil", 125, base, w, part, 3, "OUT", "rlmid")
-    drop(lna, "OUT", *out, y + 2)
-    drop(lna, "rlmid", *middle, base - 4)
-    lna.hwire(4, "rlmid", base - 4, 62, middle[0])
+    out, middle = lna.res("rsil", 60, base, w, part, 3, "OUT", "rlmid")
+    for level in (1, 2):
+        lna.metal(level, "OUT", 60, band[3] - 1.0, 60 + w, base - 0.07)
+    lna.fill(1, 60, band[3] - 1.0, 60 + w, base - 0.6)
+    lna.terminal("lna_out", "sink", 1, 60, base - 1.23, 60 + w, base - 0.07)
+    top = base + part
+    w, l = SIZE["xrl"]
+    lower = top + 2.8
+    lna.res("rppd", 73, lower, w, l, 1, "rlmid", "vccl")
+    lna.plate("rlmid", 75, top + 0.07, 81, lower - 0.17, 1, 2)
+    lna.terminal("lna_load", "source", 1, 75, top + 0.07, 81, top + 1.23)
+    lna.terminal("lna_load", "sink", 1, 75, lower - 1.33, 81, lower - 0.17)
+    upper = lower + l
     w, l = SIZE["xrf"]
-    vcc, vccl2 = lna.res("rppd", 80, base, w, l, 1, "VCC", "vccl", shift=(-6, 6))
-    drop(lna, "VCC", *vcc, vcc_rail)
-    drop(lna, "vccl", *vccl2, vccl)
+    feed = upper + 3.0
+    lna.res("rppd", 68, feed, w, l, 1, "vccl", "VCC")
+    lna.plate("vccl", 73, upper + 0.17, 83, feed - 0.17, 1, 2)
+    lna.terminal("lna_filter", "source", 1, 73, upper + 0.17, 83, upper + 1.33)
+    lna.terminal("lna_filter", "sink", 1, 68, feed - 1.33, 88, feed - 0.17)
+    lna.stack("vccl", 82.0, upper + 1.6, 2, 4)
+    vccl = upper + 1.6
+    supply = feed + l
+    lna.plate("VCC", 68, supply + 0.17, 88, supply + 4.5, 1, 6)
+    lna.metal(7, "VCC", 68, supply + 0.17, 88, supply + 4.5)
+    lna.fill(6, 68, supply + 0.17, 88, supply + 4.5)
+    lna.terminal("lna_vcc", "source", 1, 68, supply + 0.17, 88, supply + 1.33)
+    vcc_rail = supply + 2.5
+
+    # cascode base string
     w, l = SIZE["xra"]
-    vb2, vcc = lna.res("rppd", 110, base, w, l, 1, "vb2", "VCC")
-    drop(lna, "vb2", *vb2, y - 2)
+    vb2, vcc = lna.res("rppd", 158.5, base, w, l, 1, "vb2", "VCC")
+    lna.stack("vb2", *vb2, 1, 3)
+    lna.vwire(3, "vb2", 159.0, y + 2, vb2[1])
     drop(lna, "VCC", *vcc, vcc_rail)
+    lna.hwire(4, "VCC", vcc_rail, 80.0, 159.0, 1.0)
     w, l = SIZE["xrb"]
     tap2, gnd = lna.res("rppd", 186.5, base, w, l, 1, "tap2", "GND")
     lna.stack("tap2", *tap2, 1, 3)
     lna.vwire(3, "tap2", 187.0, y, tap2[1])
-    drop(lna, "GND", *gnd, gnd_rail)
+    gnd_rail = supply + 7.0
+    drop(lna, "GND", *gnd, gnd_rail, width=1.0)
+    lna.via(4, "GND", 187.0, gnd_rail)
 
-    # bypass capacitors
+    # bypass capacitors, their ground plates on a Metal5 rail with the TopMetal2 ground port
+    caps = gnd_rail + 4.5
     w, l = SIZE["xcb2"]
-    top, bottom = lna.cap(2, gnd_rail + 3, w, l, "vb2", "GND", at=0.1)
-    drop(lna, "vb2", *top, y - 2, low=4)
-    lna.hwire(4, "vb2", y - 2, min(52.5, top[0]), 159.0, 1.4)
-    drop(lna, "GND", *bottom, gnd_rail, low=4)
-    left = 2 + w + 13
+    top_plate, bottom_plate = lna.cap(4, caps, w, l, "vb2", "GND", top_side=-1, bottom_side=1, at=0.1)
+    lna.vwire(3, "vb2", top_plate[0], y - 3.55, top_plate[1], 0.8)
+    lna.via(3, "vb2", top_plate[0], top_plate[1])
+    lna.terminal("lna_gnd", "source", 5, 4, caps - 0.6, 4 + w, caps)
     w, l = SIZE["xcf"]
-    top, bottom = lna.cap(left, gnd_rail + 3, w, l, "vccl", "GND", at=0.1)
-    drop(lna, "vccl", *top, vccl, low=4)
-    drop(lna, "GND", *bottom, gnd_rail, low=4)
-    lna.hwire(4, "vccl", vccl, min(68, top[0]), max(96, top[0]))
-    lna.hwire(4, "VCC", vcc_rail, 84, 216)
-    lna.hwire(4, "GND", gnd_rail, 0.4, 216, 1.0)
+    top_plate, bottom_plate = lna.cap(100, caps, w, l, "vccl", "GND", at=0.1)
+    drop(lna, "vccl", *top_plate, vccl, low=4)
+    lna.hwire(4, "vccl", vccl, 82.0, top_plate[0])
+    lna.terminal("lna_gnd", "source", 5, 100, caps - 0.6, 100 + w, caps)
+    lna.metal(5, "GND", -2.0, gnd_rail - 1.5, 216.0, caps - 0.6)
+    lna.plate("GND", 100.0, gnd_rail - 0.45, 145.0, gnd_rail + 2.05, 5, 6)
+    lna.metal(7, "GND", 100.0, gnd_rail - 0.45, 145.0, gnd_rail + 2.05)
+    lna.fill(6, 100.0, gnd_rail - 0.45, 145.0, gnd_rail + 2.05)
 
     # mirror and monitor resistors under the array, ends up
-    ceiling = -14.5
-    hanging = [SIZE[name][1] for name in ("xrbf", "xrem", "xremon", "xcm")] + [stripes("xrm", 8)[1], stripes("xrmon", 8)[1]]
+    ceiling = -14.0
+    hanging = [SIZE[name][1] for name in ("xrbf", "xcm")] + [stripes("xrm", 8)[1], stripes("xrmon", 8)[1]]
     floor = ceiling - max(hanging) - 3.5
     w, l = SIZE["xrbf"]
     ibl, b = lna.res("rppd", 16, ceiling - l, w, l, 1, "IBL", "B", flip=True)
-    drop(lna, "IBL", *ibl, bundle["IBL"])
+    drop(lna, "IBL", *ibl, BUNDLE["IBL"])
     drop(lna, "B", *b, floor - 2)
-    reach["IBL"].append(ibl[0])
+    lna.hwire(4, "B", floor - 2, -27.0, b[0])
+    lna.via(3, "B", -27.0, floor - 2)
+    lna.vwire(3, "B", -27.0, floor - 2, -7.0)
+    lna.riser("B", -27.0, -7.0, 3, 6)
+    lna.metal(6, "B", -30.0, -8.05, -24.0, (rows - 1) * pitch_y - 3.2)
+    lna.metal(6, "B", -33.0, 2 * pitch_y - 5.2, -30.0, 2 * pitch_y - 3.2)
+    reach = {"IBL": [ibl[0], TRUNK["IBL"]], "bm": [TRUNK["bm"]], "bmon": [TRUNK["bmon"]]}
     for name, x, net in (("xrm", 40, "bm"), ("xrmon", 58, "bmon")):
         w, part = stripes(name, 8)
         ibl, other = lna.res("rppd", x, ceiling - part, w, part, 8, "IBL", net, flip=True)
-        drop(lna, "IBL", *ibl, bundle["IBL"])
-        drop(lna, net, *other, bundle[net])
+        drop(lna, "IBL", *ibl, BUNDLE["IBL"])
+        drop(lna, net, *other, BUNDLE[net])
         reach["IBL"].append(ibl[0])
         reach[net].append(other[0])
-    for name, x, net in (("xrem", 75, "em"), ("xremon", 79, "emon")):
-        w, l = SIZE[name]
-        emitter, gnd = lna.res("rsil", x, ceiling - l, w, l, 1, net, "GND", flip=True)
-        drop(lna, net, *emitter, bundle[net])
-        drop(lna, "GND", *gnd, floor)
-        reach[net].append(emitter[0])
     w, l = SIZE["xcm"]
-    top, bottom = lna.cap(120, ceiling - l, w, l, "IBL", "GND", top_side=-1, bottom_side=1, at=0.9)
-    drop(lna, "IBL", *top, bundle["IBL"], low=4)
-    drop(lna, "GND", *bottom, floor, low=4)
-    exit_x = max(170.0, 120 + w + 10)
-    reach["IBL"] += [top[0], exit_x]
-    reach["MONC"].append(exit_x + 5)
+    top_plate, bottom_plate = lna.cap(120, ceiling - l, w, l, "IBL", "GND", top_side=-1, bottom_side=1, at=0.9)
+    drop(lna, "IBL", *top_plate, BUNDLE["IBL"], low=4)
+    drop(lna, "GND", *bottom_plate, floor, low=4)
     for net, xs in reach.items():
-        lna.hwire(4, net, bundle[net], min(xs), max(xs))
+        lna.hwire(4, net, BUNDLE[net], min(xs), max(xs))
 
-    # exits and ground
-    lna.vwire(3, "B", -4.5, floor - 2, 4 * pitch_y - 2, 1.0)
-    lna.vwire(3, "E", -6.3, floor - 4, 4 * pitch_y, 1.4)
-    lna.hwire(4, "B", floor - 2, -20, 16.5)
-    lna.hwire(4, "E", floor - 4, -20, -6.3)
-    lna.via(3, "B", -4.5, floor - 2)
-    lna.via(3, "E", -6.3, floor - 4)
-    lna.vwire(3, "IBL", exit_x, floor - 8, bundle["IBL"])
-    lna.vwire(3, "MONC", exit_x + 5, floor - 8, bundle["MONC"])
-    lna.via(3, "IBL", exit_x, bundle["IBL"])
-    lna.via(3, "MONC", exit_x + 5, bundle["MONC"])
-    lna.vwire(3, "OUT", 150, y + 2, 100)
-    lna.via(3, "OUT", 150, y + 2)
-    lna.via(3, "OUT", 150, 100)
-    lna.hwire(4, "OUT", 100, 150, 216)
-    lna.hwire(4, "GND", floor, 70, 212, 1.0)
-    lna.vwire(3, "GND", 212, floor, gnd_rail, 1.4)
-    for yy in (floor, gnd_rail):
-        lna.via(3, "GND", 212, yy)
-    for x in (90, 100, 110, 205):
-        lna.tap(x - 1, floor - 1, 2, 2)
-        lna.stack("GND", x, floor, 1, 4)
-    for x in (30, 140, 160, 200):
-        lna.tap(x - 1, gnd_rail - 1, 2, 2)
-        lna.stack("GND", x, gnd_rail, 1, 4)
-    ports = {"B": (4, -20, floor - 2), "E": (4, -20, floor - 4), "OUT": (4, 216, 100),
-             "IBL": (3, exit_x, floor - 8), "MONC": (3, exit_x + 5, floor - 8), "VCC": (4, 216, vcc_rail),
-             "GND": (4, 216, gnd_rail)}
+    # trunks down from the lanes, ground from the ring and the floor up the right side
+    top_lane = 3 * pitch_y + LANES["MONC"]
+    for net in ("IBL", "MONC"):
+        lna.vwire(3, net, TRUNK[net], floor - 8, top_lane)
+    for net in ("bm", "bmon"):
+        lna.vwire(3, net, TRUNK[net], BUNDLE[net], top_lane)
+        lna.via(3, net, TRUNK[net], BUNDLE[net])
+    lna.via(3, "IBL", TRUNK["IBL"], BUNDLE["IBL"])
+    lna.hwire(4, "GND", floor, -2.0, 214.5, 1.0)
+    for x in (100.0, 190.0):
+        lna.stack("GND", x, -5.5, 1, 3)
+        lna.vwire(3, "GND", x, floor, -5.5)
+        lna.via(3, "GND", x, floor)
+    lna.vwire(3, "GND", 214.5, floor, gnd_rail, 1.0)
+    lna.via(3, "GND", 214.5, floor)
+    lna.stack("GND", 214.5, gnd_rail, 3, 5)
+
+    ports = {"B": (6, -32.0, 2 * pitch_y - 4.2), "E": (7, -32.0, -25.0), "OUT": (4, 216.0, y + 5.0),
+             "IBL": (3, TRUNK["IBL"], floor - 8), "MONC": (3, TRUNK["MONC"], floor - 8),
+             "VCC": (7, 78.0, supply + 2.5), "GND": (7, 122.5, gnd_rail + 0.8)}
+    lna.terminal("lna_emitter", "sink", 7, -33.0, -30.0, -31.0, -20.0)
+    lna.terminal("lna_base", "sink", 6, -33.0, 2 * pitch_y - 5.2, -31.0, 2 * pitch_y - 3.2)
     return lna, ports
 
 
@@ -659,10 +784,14 @@ def draw_core():
         for path, role, level, x1, y1, x2, y2 in block.terminals:
             core.terminal(path, role, level, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
     at = lambda block, net: ports[block, net][1:]
+    left = -33.0
 
-    # input DC block and coupling capacitor
+    # input DC block in the top left corner
     w, l = SIZE["xcin"]
-    rfin, rfb = core.cap(-30 - w, 0, w, l, "RFIN", "RFB")
+    rfin, rfb = core.cap(left + 4.2, 172.0, w, l, "RFIN", "RFB", top_side=-1, bottom_side=1)
+    core.hwire(4, "RFIN", rfin[1], left, rfin[0])
+
+    # coupling capacitor between the LNA and the mixer
     w, l = SIZE["xcc"]
     x, y = at("lna", "OUT")
     lnaout, mixin = core.cap(x + 10, y - l / 2, w, l, "LNAOUT", "MIXIN", top_side=-1, bottom_side=1)
@@ -681,30 +810,54 @@ def draw_core():
     x, y = at("lna", "MONC")
     mx, my = at("mixer", "MONC")
     core.path("MONC", [(x, y), (x, low - 8), (266, low - 8), (266, my + 6), (mx, my + 6), (mx, my)])
-    monc = (mx, my + 6)
 
-    # supply and ground, each on a Metal3 spine
-    for net, spine, (first, last) in (("VCC", 220, ("bias", "mixer")), ("GND", 264, ("bias", "lna"))):
-        ends = {block: at(block, net) for block in ("lna", "mixer", "bias")}
-        for block, (x, y) in ends.items():
-            core.hwire(4, net, y, min(x, spine), max(x, spine), 1.0)
-            core.via(3, net, spine, y)
-        core.vwire(3, net, spine, ends[first][1], ends[last][1], 1.0)
+    # supply: a TopMetal2 bus from the LNA's load to the mixer, down to the bias,
+    # and up to the port on the top edge
+    x, y = at("lna", "VCC")
+    bus = (x - 10.0, y - 8.0, at("mixer", "VCC")[0] + 1.05, y + 2.0)
+    core.metal(7, "VCC", *bus)
+    mx, my = at("mixer", "VCC")
+    core.riser("VCC", mx, my, 4, 7)
+    bx, by = at("bias", "VCC")
+    core.metal(7, "VCC", 217.0, by - 1.05, 221.0, bus[3])
+    core.riser("VCC", 219.0, by, 4, 7)
+    core.hwire(4, "VCC", by, 219.0, bx, 1.0)
+
+    # ground: the LNA's floor to the bias and the mixer on a Metal3 spine
+    ends = {block: at(block, "GND") for block in ("mixer", "bias")}
+    floor = lna_ports["IBL"][2] + 8
+    core.hwire(4, "GND", floor, 214.5, 264, 1.0)
+    core.via(3, "GND", 264, floor)
+    for block, (x, y) in ends.items():
+        core.hwire(4, "GND", y, min(x, 264), max(x, 264), 1.0)
+        core.via(3, "GND", 264, y)
+    core.vwire(3, "GND", 264, ends["bias"][1], ends["mixer"][1], 1.0)
     bx, by = at("bias", "GND")
     core.tap(267, by - 1, 2, 2)
     core.stack("GND", 268, by, 1, 4)
     core.hwire(4, "GND", by, 264, 268, 1.0)
 
-    # port labels, each on a patch of the net's own metal
-    labels = {"RFIN": (4, *rfin), "RFB": (4, *rfb), "LNAB": ports["lna", "B"], "LNAE": ports["lna", "E"],
+    # ports on the cell's edges
+    top = 172.0 + SIZE["xcin"][1] + 0.6
+    gx, gy = at("lna", "GND")
+    core.metal(7, "GND", gx - 12.5, gy - 1.0, gx + 12.5, top)
+    vx = at("lna", "VCC")[0]
+    core.metal(7, "VCC", vx - 10.0, bus[3] - 1.0, vx + 10.0, top)
+    core.vwire(3, "RFB", rfb[0], rfb[1], top - 0.3)
+    core.via(3, "RFB", *rfb)
+    labels = {"RFIN": (4, left + 0.3, rfin[1]), "RFB": (3, rfb[0], top - 0.3),
+              "LNAB": (6, left + 1.0, ports["lna", "B"][2]), "LNAE": (7, left + 1.05, ports["lna", "E"][2]),
               "LNAOUT": (4, *lnaout), "MIXIN": (4, *mixin), "TAIL": ports["mixer", "TAIL"],
               "LOP": ports["mixer", "LOP"], "LON": ports["mixer", "LON"], "IFP": ports["mixer", "IFP"],
-              "IFN": ports["mixer", "IFN"], "MONC": (3, *monc),
+              "IFN": ports["mixer", "IFN"], "MONC": ports["lna", "MONC"],
               "IBIAS": ports["bias", "IBIAS"], "TSTH": ports["bias", "TSTH"], "ILO": ports["bias", "ILO"],
-              "IIF": ports["bias", "IIF"], "VCC": (4, 220, at("lna", "VCC")[1]), "GND": (1, 268, by)}
+              "IIF": ports["bias", "IIF"], "VCC": (7, vx, top - 1.05), "GND": (7, gx, top - 1.05)}
     for net, (level, x, y) in labels.items():
-        core.metal(level, net, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        half = {6: 0.82, 7: 1.0}.get(level, 0.3)
+        core.metal(level, net, x - half, y - half, x + half, y + half)
         core.label(level, net, x, y)
+    core.terminal("lna_vcc", "sink", 7, vx - 10.0, top - 2.1, vx + 10.0, top)
+    core.terminal("lna_gnd", "sink", 7, gx - 12.5, top - 2.1, gx + 12.5, top)
     return core, [lna, mix, bias]
 
 

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import subprocess
 import sys
@@ -17,9 +18,12 @@ SHEET = {1: (0.110, 0.135), 3: (0.088, 0.103), 6: (0.018, 0.021), 7: (0.011, 0.0
 SHEET[2] = SHEET[4] = SHEET[5] = SHEET[3]
 CUT = {1: (9, 20), 2: (9, 20), 3: (9, 20), 4: (9, 20), 5: (2.2, 4.0), 6: (1.1, 2.2)}
 
-PORTED = {"lna_emitter": "LNAE", "lna_base": "LNAB", "lna_vcc": "VCC", "lna_gnd": "GND", "mixer_tail": "TAIL"}
-PATHS = ["lna_emitter", "lna_base", "lna_cascode", "lna_out", "lna_load", "lna_vcc", "lna_gnd",
-         "mixer_tail", "mixer_emitters", "mixer_collectors", "mixer_loads", "mixer_vcc"]
+# the script's own table, so that a path added to the drawing is tested here too
+_spec = importlib.util.spec_from_file_location("wire_report", SCRIPT)
+_module = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_module)
+PATHS = list(_module.LIMITS)
+PORTED = {name: port for name, (_, port) in _module.LIMITS.items() if port}
 
 
 def write_gds(path, shapes, cell="core"):
@@ -175,9 +179,9 @@ def test_path_outside_table(tmp_path):
 
 def test_table_path_not_drawn(tmp_path):
     shapes, paths = every_path()
-    del paths["mixer_loads"]
+    del paths["mixer_load_p"]
     result, _ = run(tmp_path, shapes, paths)
-    assert "fail: mixer_loads has a limit but the drawing records no such path" in result.stdout
+    assert "fail: mixer_load_p has a limit but the drawing records no such path" in result.stdout
     assert result.returncode == 1
 
 
