@@ -337,10 +337,12 @@ def draw_lna():
                     lna.hwire(4, net, lane, first, TRUNK[net])
                 lna.via(3, net, TRUNK[net], lane)
 
-    # spines: emitter strips on TopMetal2 and base bands on TopMetal1 to the left,
+    # spines: emitter strips on TopMetal2 out at both ends, base bands on TopMetal1 to the left,
     # collector bands on Metal5 to both sides and up to the cascode
     lna.metal(7, "E", -22.0, -30.0, -12.0, (rows - 1) * pitch_y + 1.6)
     lna.metal(7, "E", -33.0, -30.0, -12.0, -20.0)
+    lna.metal(7, "E", end - 1.0, -12.0, end + 9.0, (rows - 1) * pitch_y + 1.6)
+    lna.metal(7, "E", -22.0, -12.0, end + 9.0, -8.0)
     lna.metal(5, "mid", -11.8, 3.1, -2.0, cascode + 0.77)
     lna.metal(5, "mid", 203.5, 3.1, 213.3, cascode + 0.77)
 
