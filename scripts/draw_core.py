@@ -51,6 +51,7 @@ layout.dbu = 0.001
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 GATPOLY, CONT, NWELL, THICKOX = (5, 0), (6, 0), (31, 0), (44, 0)
+ACTIV, PSD = (1, 0), (14, 0)
 
 
 def snap(value):
@@ -111,6 +112,33 @@ class Block:
     def stack(self, net, x, y, low, high, n=2):
         for k in range(low, high):
             self.via(k, net, x, y, n)
+
+    def vias(self, level, net, x1, y1, x2, y2):
+        """Fills a box with cuts from metal level to level + 1 and draws the box on both metals.
+
+        Rows are 0.29 um apart, as arrays over 3 by 3 need in one direction. Returns the cut count.
+        """
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        cut, margin = 0.19, 0.06
+        columns = int((x2 - x1 - 2 * margin - cut) / 0.41 + 1e-6) + 1
+        rows = int((y2 - y1 - 2 * margin - cut) / 0.48 + 1e-6) + 1
+        left = snap(x1 + (x2 - x1 - (columns - 1) * 0.41 - cut) / 2)
+        bottom = snap(y1 + (y2 - y1 - (rows - 1) * 0.48 - cut) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                vx, vy = left + i * 0.41, bottom + j * 0.48
+                self.box(VIA[level], vx, vy, vx + cut, vy + cut)
+        for k in (level, level + 1):
+            self.metal(k, net, x1, y1, x2, y2)
+        return columns * rows
+
+    def shift(self, dx, dy):
+        """Moves everything drawn so far, with its nets and wiring terminals."""
+        self.cell.transform(db.DTrans(db.DVector(dx, dy)))
+        self.owned = {level: [(net, b.moved(dx, dy)) for net, b in items] for level, items in self.owned.items()}
+        self.terminals = [(path, role, level, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+                          for path, role, level, x1, y1, x2, y2 in self.terminals]
 
     def place(self, pcell, params, x, y, trans=0, mirror=False):
         # the offset must go in as a vector: DTrans(3, 0) alone is a rotation code
@@ -385,158 +413,260 @@ def draw_lna():
 def draw_mixer():
     mix = Block("mixer")
 
-    # transconductor pair, replica and monitor copy beside it
-    for x, c, b, e in ((0, "ca", "MIXIN", "ea"), (26, "cb", "inb", "eb")):
-        ends = (x + 1.0, x + 15.6)
-        mix.npn(x, 0, 10, c, b, e, cx=ends, bx=ends, ex=ends)
-        for net, y in ((c, 2), (e, 0), (b, -2)):
-            mix.hwire(4, net, y, x + 1.0, x + 15.6, 1.2 if y == 0 else 1.4)
-    mix.npn(52, 0, 1, "IBM", "br", "er", cx=(51.0,), ex=(52.0,), bx=(53.0,), top=3)
-    mix.npn(60, 0, 1, "MONC", "bmm", "emm", cx=(59.0,), ex=(60.0,), bx=(61.0,), top=3)
+    # switching quad, one column
+    # Top to bottom xq3, xq5, xq6, xq4: the ca devices sit at the ends and take their emitters
+    # from the left, the cb devices in the middle from the right. Every lead is then the same
+    # straight stub of Metal2, and no lead crosses another.
+    pitch = 7.6
+    slot = 1.0
+    quad = [("xq3", "IFP", "LOP", "ca", -1), ("xq5", "IFN", "LOP", "cb", 1),
+            ("xq6", "IFP", "LON", "cb", 1), ("xq4", "IFN", "LON", "ca", -1)]
+    half = NX["xq3"] * 0.925
+    outline = half + 2.425
+    pad = half + 1.9
+    rows = {}
+    for k, (name, c, b, e, side) in enumerate(quad):
+        y = (1.5 - k) * pitch
+        rows[name] = y
+        mix.place("npn13G2", {"Nx": NX[name]}, -(NX[name] - 1) * 0.925, y)
+        mix.owned.setdefault(2, []).append((e, db.DBox(-half, y - 0.785, half, y + 0.77)))
 
-    # quad in common centroid: ca on one diagonal, cb on the other
-    quad = ((5.55, 23.6, "IFP", "LOP", "ca"), (31.55, 23.6, "IFN", "LOP", "cb"),
-            (5.55, 14.0, "IFP", "LON", "cb"), (31.55, 14.0, "IFN", "LON", "ca"))
-    for x, y, c, b, e in quad:
-        ends = (x + 0.2, x + 5.35)
-        mix.npn(x, y, 4, c, b, e, cx=ends, bx=ends, ex=ends)
-        mix.hwire(4, c, y + 2, x + 0.2, x + 5.35, 1.4)
-        mix.hwire(4, e, y, x + 0.2, x + 5.35, 1.2)
-    mix.hwire(4, "LOP", 21.6, -10, 36.9, 1.4)
-    mix.hwire(4, "LON", 12.0, -10, 36.9, 1.4)
+        # collector pad as tall as the next base allows, Via2 on the own half of the column
+        # The base is reached by a narrow tab in the middle, so the pad of the device below
+        # can run up to it.
+        own = 1 if c == "IFN" else -1
+        mix.vias(1, c, -pad, y + 1.05, pad, y + 5.0)
+        mix.vias(2, c, own * slot, y + 1.05, own * pad, y + 5.0)
+        mix.vias(2, c, own * slot, y + 5.0, own * (half - 0.5), y + 6.5)
+        mix.metal(1, b, -0.45, y - 2.35, 0.45, y - 1.02)
+        mix.stack(b, 0, y - 1.96, 1, 5, n=1)
 
-    # emitter lanes to the pair collectors
-    for net, x, y1, y2, stops in (("ca", 6.95, 23.6, 2, (23.6, 6, 2)), ("cb", 7.95, 14, 8, (14, 8)),
-                                  ("ca", 32.95, 14, 6, (14, 6)), ("cb", 33.95, 23.6, 2, (23.6, 8, 2))):
-        mix.vwire(3, net, x, y1, y2, 0.5)
-        for y in stops:
-            mix.via(3, net, x, y)
-    mix.hwire(4, "ca", 6, 6.95, 32.95)
-    mix.hwire(4, "cb", 8, 7.95, 33.95)
+        # emitter lead
+        mix.metal(2, e, side * (half - 0.2), y - 2.1, side * (outline + 0.075), y + 0.77)
+        mix.terminal("mixer_load_" + c[2].lower(), "sink", 1, -half, y + 1.02, half, y + 1.46)
+        mix.terminal("mixer_collector_" + e[1], "sink", 2, -half, y - 0.785, half, y + 0.77)
 
-    # collectors up to the loads
-    for net, x, track in (("IFP", 8.95, 30.7), ("IFN", 34.95, 31.9)):
-        mix.vwire(3, net, x, 16, track, 0.5)
-        for y in (16, 25.6, track):
-            mix.via(3, net, x, y)
+    # transconductor pair, upright on both sides of the quad, collectors facing it
+    # xqb is the mirror image of xqa. Each collector plate reaches both ends of the column.
+    nx = NX["xqa"]
+    reach = nx * 0.925
+    row = outline + 0.6 + 3.78
+    arms = (-1.5 * pitch - 2.1, 1.5 * pitch + 0.77)
+    band = (-22.0, arms[0] - 0.6)
+    bases = reach + 1.75
+    for name, c, b, e, side in (("xqa", "ca", "MIXIN", "ea", 1), ("xqb", "cb", "inb", "eb", -1)):
+        x = -side * row
+        mix.place("npn13G2", {"Nx": nx}, x, (nx - 1) * 0.925, 3, side < 0)
+        bar = (x - side * 0.785, -reach, x + side * 0.77, reach)
+        mix.owned[2].append((e, db.DBox(min(bar[0], bar[2]), -reach, max(bar[0], bar[2]), reach)))
+        mix.vias(1, c, x + side * 1.05, -reach - 0.8, x + side * 3.4, reach + 0.8)
+        mix.metal(2, c, x + side * 1.05, arms[0], -side * (outline + 0.075), arms[1])
+        mix.metal(1, b, x - side * 3.0, -reach - 0.8, x - side * 1.02, bases + 0.85)
+        mix.stack(b, x - side * 2.0, bases, 1, 4)
 
-    # R_D pair with a dummy at each end, both ends of every resistor down
-    # A dummy has both ends on VCC, so LVS drops it as shorted.
-    count = 4
-    w, part = stripes("xrdp", count)
-    loads = 34.5
-    pitch = w + 1.5
-    x = 0
-    dummy = lambda x: mix.res("rsil", x, loads, w, part, 1, "VCC", "VCC", shift=(0.5, -0.5))
-    for end in dummy(x):
-        drop(mix, "VCC", *end, 29.5)
-    x += pitch
-    for net, track in (("IFP", 30.7), ("IFN", 31.9)):
-        vcc, out = mix.res("rsil", x, loads, w, part, count, "VCC", net, pitch=pitch)
-        drop(mix, "VCC", *vcc, 29.5)
-        drop(mix, net, *out, track)
-        x += count * pitch
-    for end in dummy(x):
-        drop(mix, "VCC", *end, 29.5)
+        # emitter down the outer side, then inward as a band over the R_E head
+        mix.metal(2, e, x + side * 0.77, band[0], x - side * 5.1, reach)
+        mix.metal(2, e, x - side * 5.1, band[0], -side * 0.25, band[1])
+        mix.terminal("mixer_emitter_" + e[1], "source", 2, *bar)
+        mix.terminal("mixer_collector_" + c[1], "source", 1, x + side * 1.02, -reach, x + side * 1.46, reach)
 
-    # IF capacitors
-    w, l = SIZE["xcfp"]
-    left = max(x + 8, 66)
-    for net, track in (("IFP", 30.7), ("IFN", 31.9)):
-        top, bottom = mix.cap(left, loads + 1.5, w, l, net, "VCC")
-        drop(mix, net, *top, track, low=4)
-        drop(mix, "VCC", *bottom, 29.5, low=4)
-        left += w + 8
-    mix.hwire(4, "VCC", 29.5, -10, left + 10, 1.0)
-    mix.hwire(4, "IFP", 30.7, 8.95, left + 10)
-    mix.hwire(4, "IFN", 31.9, 29.0, left + 10)
+    # guard ring
+    # Contacts run all along the strips, so no part of the tie is more than 6 um from one. The
+    # side strips stop 0.3 um short of the others, or the contacts of two strips would meet
+    # 0.16 um apart, and plain p+ Activ closes the gaps.
+    outer = row + 4.8
+    top, bottom = 1.5 * pitch + 5.6, -1.5 * pitch - 3.9
+    for y in (top, bottom - 1):
+        mix.place("ptap1", {"w": f"{2 * outer:.2f}u", "l": "1u"}, -outer, y)
+        mix.metal(1, "GND", 0.08 - outer, y + 0.08, outer - 0.08, y + 0.92)
+    for x in (-outer, outer - 1):
+        mix.place("ptap1", {"w": "1u", "l": f"{top - bottom - 0.6:.2f}u"}, x, bottom + 0.3)
+        mix.metal(1, "GND", x + 0.08, bottom - 0.5, x + 0.92, top + 0.5)
+        for y in (bottom, top - 0.3):
+            mix.box(ACTIV, x, y, x + 1, y + 0.3)
+            mix.box(PSD, x - 0.03, y, x + 1.03, y + 0.3)
 
-    # pair and replica terminals down to the channel under the pair
-    ceiling = -12.5
-    hanging = [SIZE[name][1] for name in ("xrea", "xreb", "xrba", "xrbb", "xrer", "xcbb")]
-    hanging += [stripes(name, 5)[1] for name in ("xrr", "xrmm", "xremm")]
-    floor = ceiling - max(hanging) - 4
-    track = {"ea": -5.5, "er": -5.5, "eb": -6.7, "br": -6.7, "MIXIN": -7.9, "emm": -7.9,
-             "bmm": -9.1, "inb": -10.3, "TAIL": floor, "IBM": floor - 2, "GND": floor - 4}
-    reach = {}
-    for net, x, y in (("ea", 4.0, 0), ("MIXIN", 9.0, -2), ("eb", 30.0, 0), ("inb", 35.0, -2),
-                      ("er", 52.0, 0), ("br", 53.0, -2), ("emm", 60.0, 0), ("bmm", 61.0, -2), ("IBM", 51.0, 2)):
-        if net in ("ea", "MIXIN", "eb", "inb"):
-            mix.via(3, net, x, y)
-        mix.vwire(3, net, x, y, track[net], 0.5)
-        mix.via(3, net, x, track[net])
-        reach.setdefault(net, []).append(x)
-
-    # R_E pair with grounded dummies, then the bias resistors, all hanging from the channel
+    # R_E pair between grounded dummies, heads under the emitter bands
     w, l = SIZE["xrea"]
-    x = 8
-    for net in ("GND", "ea", "eb", "GND"):
+    head = band[0]
+    tail = head - l
+    for x, net in ((-9.0, "GND"), (-3.0, "ea"), (3.0, "eb"), (9.0, "GND")):
+        mix.place("rsil", {"w": f"{w}u", "l": f"{l}u"}, x - w / 2, tail)
+        side = 1 if x > 0 else -1
         if net == "GND":
-            for end in mix.res("rsil", x, ceiling - l, w, l, 1, "GND", "GND", flip=True, shift=(-1.2, 1.2)):
-                drop(mix, "GND", *end, track["GND"])
-        else:
-            emitter, tail = mix.res("rsil", x, ceiling - l, w, l, 1, net, "TAIL", flip=True)
-            drop(mix, net, *emitter, track[net])
-            drop(mix, "TAIL", *tail, track["TAIL"])
-            reach[net].append(emitter[0])
-            reach.setdefault("TAIL", []).append(tail[0])
-        x += w + 1.5
-    for name, x, net in (("xrba", 31, "MIXIN"), ("xrbb", 34.5, "inb")):
-        w, l = SIZE[name]
-        base, ibm = mix.res("rppd", x, ceiling - l, w, l, 1, net, "IBM", flip=True)
-        drop(mix, net, *base, track[net])
-        drop(mix, "IBM", *ibm, track["IBM"])
-        reach[net].append(base[0])
-        reach["IBM"].append(ibm[0])
-    w, l = SIZE["xrer"]
-    emitter, gnd = mix.res("rppd", 64, ceiling - l, w, l, 1, "er", "GND", flip=True)
-    drop(mix, "er", *emitter, track["er"])
-    drop(mix, "GND", *gnd, track["GND"])
-    reach["er"].append(emitter[0])
-    for name, x, net in (("xrr", 68, "br"), ("xrmm", 80, "bmm")):
-        w, part = stripes(name, 5)
-        base, ibm = mix.res("rppd", x, ceiling - part, w, part, 5, net, "IBM", flip=True)
-        drop(mix, net, *base, track[net])
-        drop(mix, "IBM", *ibm, track["IBM"])
-        reach[net].append(base[0])
-        reach["IBM"].append(ibm[0])
-    w, part = stripes("xremm", 5)
-    emitter, gnd = mix.res("rsil", 92, ceiling - part, w, part, 5, "emm", "GND", flip=True, pitch=2.5)
-    drop(mix, "emm", *emitter, track["emm"])
-    drop(mix, "GND", *gnd, track["GND"])
-    reach["emm"].append(emitter[0])
+            mix.metal(1, "GND", x - w / 2, head + 0.07, x + w / 2, bottom - 0.2)
+            mix.metal(1, "GND", x - side * w / 2, tail - 1.2, x + side * (w / 2 + 1.4), tail - 0.07)
+            mix.metal(1, "GND", x + side * (w / 2 + 0.6), tail - 1.2, x + side * (w / 2 + 1.4), bottom - 0.2)
+            continue
+        outside = x + side * (w / 2 + 0.9)
+        mix.vias(1, net, outside, head + 0.07, side * 0.25, bottom - 1.3)
+        mix.vias(1, "TAIL", outside, tail - 5.4, side * 0.25, tail - 0.07)
+        mix.terminal("mixer_emitter_" + net[1], "sink", 1, x - w / 2, head + 0.07, x + w / 2, head + 0.33)
+        mix.terminal("mixer_tail", "source", 1, x - w / 2, tail - 0.33, x + w / 2, tail - 0.07)
 
-    # base bypass and tail capacitors
-    w, l = SIZE["xcbb"]
-    top, bottom = mix.cap(110, ceiling - l, w, l, "inb", "GND", at=0.9)
-    drop(mix, "inb", *top, track["inb"], low=4)
-    drop(mix, "GND", *bottom, track["GND"], low=4)
-    reach["inb"].append(top[0])
+    # tail plate, wide down to the bottom edge, and the tail capacitor beside it
+    floor = tail - 12.0
+    edge = w / 2 + 3.9
+    mix.metal(2, "TAIL", -edge, floor, edge, tail - 0.07)
+    mix.terminal("mixer_tail", "sink", 2, -edge, floor, edge, floor + 0.6)
+    ground, supply = floor + 2.0, floor + 4.0
+    drop(mix, "GND", -11.9, tail - 0.6, ground)
     w, l = SIZE["xct"]
-    top, bottom = mix.cap(110, track["GND"] - 4 - l, w, l, "TAIL", "GND", at=0.9)
-    drop(mix, "TAIL", *top, track["TAIL"], low=4)
-    drop(mix, "GND", *bottom, track["GND"], low=4)
-    reach["TAIL"].append(top[0])
+    tail_plate, ground_plate = mix.cap(-13.0 - w, floor + 5.0, w, l, "TAIL", "GND", top_side=1, bottom_side=-1, at=0.15)
+    mix.stack("TAIL", *tail_plate, 2, 4)
+    mix.hwire(2, "TAIL", tail_plate[1], tail_plate[0], -edge + 0.5, 2.0)
+    drop(mix, "GND", *ground_plate, ground, low=4)
+    left = ground_plate[0] - 0.6
 
-    # exits
-    reach["MIXIN"].append(-10)
-    edge = max(160, 118 + SIZE["xcbb"][0])
-    reach["TAIL"].append(edge)
-    reach["IBM"].append(-10)
-    reach["GND"] = [-10, edge]
-    for net, xs in reach.items():
-        mix.hwire(4, net, track[net], min(xs), max(xs), 1.0 if net == "GND" else 0.6)
-    monc = loads + part + 10
-    mix.vwire(3, "MONC", 59.0, 2, monc, 0.5)
-    for x in (20, 45, 75, edge - 4):
-        mix.tap(x - 1, track["GND"] - 1, 2, 2)
-        mix.stack("GND", x, track["GND"], 1, 4)
-    ports = {"MIXIN": (4, -10, -7.9), "LOP": (4, -10, 21.6), "LON": (4, -10, 12.0), "IFP": (4, left + 10, 30.7),
-             "IFN": (4, left + 10, 31.9), "TAIL": (4, edge, track["TAIL"]),
-             "IBM": (4, -10, track["IBM"]), "MONC": (3, 59.0, monc), "VCC": (4, -10, 29.5), "GND": (4, -10, track["GND"])}
-    return mix, ports
+    # IF lines: Metal3 and Metal4 over each half of the column, mirrored about the LO slot
+    lines = 8.5
+    bus = (top + 1.8, top + 7.8)
+    heads = bus[1] + 6.5
+    for net, side in (("IFP", -1), ("IFN", 1)):
+        mix.vias(3, net, side * slot, rows["xq4"] + 1.05, side * lines, heads - 6.4)
+        for level in (3, 4):
+            mix.metal(level, net, side * slot, heads - 6.5, side * lines, heads - 6.0)
 
+    # R_D pair: D A B B A D, two stripes each in series
+    # Both ends of each resistor are at the bottom, next to the quad. B's stripes are joined
+    # by a short Metal1 bridge and A's by a Metal1 bar above it. The dummies have both ends
+    # on VCC through a Metal2 strap, so LVS drops them.
+    w, part = stripes("xrdp", 2)
+    spacing = w + 4.5
+    crest = heads + part
+    plan = (("VCC", None), ("IFP", "a"), ("VCC", "b"), ("IFN", "b"), ("VCC", "a"), ("VCC", None))
+    xs = [(j - 2.5) * spacing for j in range(len(plan))]
+    for x, (net, member) in zip(xs, plan):
+        mix.place("rsil", {"w": f"{w}u", "l": f"{part}u"}, x - w / 2, heads)
+        if net == "VCC":
+            mix.metal(1, "VCC", x - spacing / 2 + 0.25, bus[1] - 0.1, x + spacing / 2 - 0.25, heads - 0.07)
+        else:
+            mix.vias(1, net, x - spacing / 2 + 0.25, heads - 6.0, x + spacing / 2 - 0.25, heads - 0.07)
+        if member is None:
+            mix.vias(1, "VCC", x - w / 2, crest + 0.07, x + w / 2, crest + 1.2)
+            mix.metal(2, "VCC", x - w / 2, bus[0], x + w / 2, crest + 1.2)
+            continue
+        joint = "rd_" + member
+        mix.metal(1, joint, x - w / 2, crest + 0.07, x + w / 2, crest + (1.2 if member == "b" else 3.2))
+        path = {"IFP": "mixer_load_p", "IFN": "mixer_load_n", "VCC": "mixer_vcc"}[net]
+        mix.terminal(path, "source", 1, x - w / 2, heads - 0.33, x + w / 2, heads - 0.07)
+    mix.metal(1, "rd_b", xs[2] - w / 2, crest + 0.07, xs[3] + w / 2, crest + 1.2)
+    mix.metal(1, "rd_a", xs[1] - w / 2, crest + 1.6, xs[4] + w / 2, crest + 3.2)
+    ceiling = crest + 3.7
+    for net, side in (("IFP", -1), ("IFN", 1)):
+        for level in (2, 3):
+            mix.vias(level, net, side * 0.25, heads - 6.0, side * (xs[4] + spacing / 2 - 0.25), heads - 0.07)
 
+    # IF capacitors beside the loads, IF outputs straight up to the top edge
+    # The VCC plate reaches down to the bus on a Metal5 tab outside the MIM.
+    w, l = SIZE["xcfp"]
+    outlet = xs[5] + 3.25
+    middle = heads - 2.5
+    ports = {}
+    for net, side in (("IFP", -1), ("IFN", 1)):
+        inner = side * (outlet + 2.9)
+        x0 = inner if side > 0 else inner - w
+        plate, _ = mix.cap(x0, middle - l / 2, w, l, net, "VCC", top_side=-side, bottom_side=side)
+        mix.hwire(4, net, middle, min(plate[0], side * lines), max(plate[0], side * lines), 1.0)
+        mix.vwire(4, net, plate[0], middle, ceiling - 0.3)
+        ports[net] = (4, plate[0], ceiling - 0.3)
+        tab = (x0 + 2.0, bus[0], x0 + w - 2.0, middle - l / 2)
+        mix.metal(5, "VCC", *tab)
+        for level in (4, 3, 2) if side > 0 else (4,):
+            mix.vias(level, "VCC", tab[0], bus[0], tab[2], bus[1])
+        mix.terminal("mixer_vcc", "source", 5, x0 - 0.6, middle - l / 2 - 0.6, x0 + w + 0.6, middle + l / 2 + 0.6)
+    right = x0 + w
+
+    # supply bus under the load heads
+    # Metal1 and Metal2 all along, Metal3 and Metal4 too wherever the IF lines and the inb feed
+    # leave room. The IF capacitor on the right has its own stack down to Metal2.
+    mix.vias(1, "VCC", left, bus[0], right, bus[1])
+    for level in (2, 3):
+        mix.vias(level, "VCC", left, bus[0], -lines - 1.0, bus[1])
+        mix.vias(level, "VCC", lines + 1.0, bus[0], outlet + 0.3, bus[1])
+    ports["VCC"] = (4, left + 0.3, sum(bus) / 2)
+
+    # base feeds: MIXIN to the left edge, inb up the right side to its bypass
+    mix.hwire(4, "MIXIN", bases, left, -row - 2.0)
+    ports["MIXIN"] = (4, left + 0.3, bases)
+    bypass = outlet + 1.2
+    mix.hwire(4, "inb", bases, row + 2.0, bypass)
+    w, l = SIZE["xcbb"]
+    bypass_plate, ground_plate = mix.cap(bypass + 2.9, top + 21.0, w, l, "inb", "GND", top_side=-1, bottom_side=1, at=0.05)
+    mix.via(3, "inb", *bypass_plate)
+    mix.via(3, "inb", bypass, bases)
+    right = ground_plate[0] + 0.9
+
+    # replica and monitor with their resistors, right of the R_E pair
+    device = band[0]
+    x = bypass + 4.3
+    mix.npn(x, device, NX["xqr"], "IBM", "br", "er", cx=(x - 1,), ex=(x,), bx=(x + 1,), top=3)
+    mix.npn(x + 6, device, NX["xqmm"], "MONC", "bmm", "emm", cx=(x + 5,), ex=(x + 6,), bx=(x + 7,), top=3)
+    mix.place("ptap1", {"w": f"{x + 10 - outer:.2f}u", "l": "1u"}, outer, bottom - 2.4)
+    mix.metal(1, "GND", outer - 0.8, bottom - 2.37, x + 9.92, bottom - 1.43)
+    mix.metal(1, "GND", outer - 0.8, bottom - 2.37, outer - 0.08, bottom - 0.5)
+    track = {"MONC": device - 4.3, "er": device - 5.5, "br": device - 6.7, "emm": device - 7.9,
+             "bmm": device - 9.1, "inb": device - 11.5, "IBM": supply, "GND": ground}
+    spans = {net: [] for net in track}
+    for net, lane, y in (("MONC", x + 5, device + 2), ("er", x, device), ("br", x + 1, device - 2),
+                         ("emm", x + 6, device), ("bmm", x + 7, device - 2), ("IBM", x - 1, device + 2)):
+        mix.vwire(3, net, lane, y, track[net], 0.5)
+        mix.via(3, net, lane, track[net])
+        spans[net].append(lane)
+    hang = device - 14.0
+    for name, at, upper_net, lower_net, count, kind, gap in (
+            ("xrbb", bypass - 0.5, "inb", "IBM", 1, "rppd", None), ("xrer", x + 1.5, "er", "GND", 1, "rppd", None),
+            ("xrr", x + 8.5, "br", "IBM", 5, "rppd", None), ("xrmm", x + 19.0, "bmm", "IBM", 5, "rppd", None),
+            ("xremm", x + 29.5, "emm", "GND", 5, "rsil", 2.5)):
+        w, part = stripes(name, count)
+        upper, lower = mix.res(kind, at, hang - part, w, part, count, upper_net, lower_net, flip=True, pitch=gap)
+        drop(mix, upper_net, *upper, track[upper_net])
+        drop(mix, lower_net, *lower, track[lower_net])
+        spans[upper_net].append(upper[0])
+        spans[lower_net].append(lower[0])
+    mix.vwire(3, "inb", bypass, track["inb"], bypass_plate[1], 0.5)
+    mix.via(3, "inb", bypass, track["inb"])
+    spans["inb"].append(bypass)
+    drop(mix, "GND", *ground_plate, ground, low=4)
+    spans["GND"].append(ground_plate[0])
+
+    # MIXIN feed resistor at the left, under the MIXIN line
+    w, part = SIZE["xrba"]
+    feed = left + 10.0
+    upper, lower = mix.res("rppd", feed, device - 2.0 - part, w, part, 1, "MIXIN", "IBM", flip=True)
+    mix.stack("MIXIN", *upper, 1, 3)
+    mix.vwire(3, "MIXIN", upper[0], upper[1], bases, 0.5)
+    mix.via(3, "MIXIN", upper[0], bases)
+    drop(mix, "IBM", *lower, supply)
+    spans["IBM"].append(lower[0])
+
+    # tracks, ties along the ground track and the left-edge ports
+    spans["IBM"].append(left)
+    spans["MONC"].append(left + 1.8)
+    spans["GND"] += [left, right - 1.0]
+    for net, xs_net in spans.items():
+        mix.hwire(4, net, track[net], min(xs_net), max(xs_net), 1.0 if net == "GND" else 0.6)
+    for x in (-20.0, -13.5, 13.5, 35.0, 50.0):
+        mix.tap(x - 1, ground - 1, 2, 2)
+        mix.stack("GND", x, ground, 1, 4)
+    mix.via(3, "MONC", left + 1.8, track["MONC"])
+    mix.hwire(3, "MONC", track["MONC"], left, left + 1.8)
+    ports.update({"TAIL": (2, 0.0, floor + 0.3), "IBM": (4, left + 0.3, supply), "MONC": (3, left + 0.3, track["MONC"]),
+                  "GND": (4, left + 0.3, ground)})
+
+    # LO from the quad bases to the right edge
+    # Each line starts over the far IF line as well, so that LOP and LON load IFP and IFN alike.
+    for name, c, b, e, side in quad:
+        mix.hwire(5, b, rows[name] - 1.96, -lines, right - 1.3)
+    for net, first, second in (("LOP", "xq3", "xq5"), ("LON", "xq6", "xq4")):
+        mix.vwire(5, net, right - 1.3, rows[second] - 1.96, rows[first] - 1.96)
+        mix.hwire(5, net, rows[second] - 1.96, right - 1.3, right - 0.3)
+        ports[net] = (5, right - 0.3, rows[second] - 1.96)
+
+    # move the left edge to where the core expects it
+    dx = snap(-10.0 - left)
+    mix.shift(dx, 0)
+    return mix, {net: (level, x + dx, y) for net, (level, x, y) in ports.items()}
 
 
 def pmos(blk, x, name, sources, drains, top=5.0):
