@@ -7,7 +7,7 @@ CORE_GDS := build/core.gds
 
 DEPS := numpy scipy scikit-rf pytest klayout matplotlib
 
-.PHONY: help all deps netlists layout rules check-generated pytest signoff test typical pending \
+.PHONY: help all deps netlists layout rules balance check-generated pytest signoff test typical pending \
 	constants crossings twotone-slope plots flow sweeps sweep-iip3 sweep-lo sweep-rf sweep-s11 sweep-nf sweep-twotone
 
 help:
@@ -17,6 +17,7 @@ help:
 	@echo "make layout         draw the core into $(CORE_GDS)"
 	@echo "make flow           tm_decode through the stock OpenROAD flow: routing violations, slow and fast slack"
 	@echo "make rules          LU.b and wide-metal spacing margins of the drawn core"
+	@echo "make balance        IFP and IFN wiring capacitance of the extracted core, in total and to VCC, within 10%"
 	@echo "make signoff        signoff run on every configuration, then the bench times"
 	@echo "make pending        print signoff/pending"
 	@echo "make constants      re-freeze the test-mode constants from the typical corner"
@@ -51,6 +52,10 @@ flow:
 rules: layout
 	$(PYTHON) scripts/layout_rules.py $(CORE_GDS) --cell core
 
+balance: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) scripts/if_balance.py build/extracted/core.spice
+
 # generated files must match their generators
 check-generated: netlists
 	git diff --exit-code -- circuits/tm_decode.sp benches/probes tests/cases/tm_decode_vectors.txt
@@ -69,7 +74,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: deps check-generated pytest rules signoff pending
+test: deps check-generated pytest rules signoff balance pending
 
 typical: deps layout
 	signoff sim signoff/rxfront.toml conv --corner tt
