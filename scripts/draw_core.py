@@ -435,9 +435,11 @@ def draw_mixer():
         # The base is reached by a narrow tab in the middle, so the pad of the device below
         # can run up to it.
         own = 1 if c == "IFN" else -1
-        mix.vias(1, c, -pad, y + 1.05, pad, y + 5.0)
-        mix.vias(2, c, own * slot, y + 1.05, own * pad, y + 5.0)
-        mix.vias(2, c, own * slot, y + 5.0, own * (half - 0.5), y + 6.5)
+        mix.vias(1, c, -pad, y + 1.2, pad, y + 5.0)
+        mix.vias(2, c, own * slot, y + 1.2, own * pad, y + 5.0)
+        mix.vias(2, c, own * slot, y + 5.25, own * (half - 0.5), y + 6.4)
+        for level in (2, 3):
+            mix.metal(level, c, own * slot, y + 4.9, own * (half - 0.5), y + 5.35)
         mix.metal(1, b, -0.45, y - 2.35, 0.45, y - 1.02)
         mix.stack(b, 0, y - 1.96, 1, 5, n=1)
 
@@ -459,8 +461,8 @@ def draw_mixer():
         mix.place("npn13G2", {"Nx": nx}, x, (nx - 1) * 0.925, 3, side < 0)
         bar = (x - side * 0.785, -reach, x + side * 0.77, reach)
         mix.owned[2].append((e, db.DBox(min(bar[0], bar[2]), -reach, max(bar[0], bar[2]), reach)))
-        mix.vias(1, c, x + side * 1.05, -reach - 0.8, x + side * 3.4, reach + 0.8)
-        mix.metal(2, c, x + side * 1.05, arms[0], -side * (outline + 0.075), arms[1])
+        mix.vias(1, c, x + side * 1.2, -reach - 0.8, x + side * 3.4, reach + 0.8)
+        mix.metal(2, c, x + side * 1.2, arms[0], -side * (outline + 0.075), arms[1])
         mix.metal(1, b, x - side * 3.0, -reach - 0.8, x - side * 1.02, bases + 0.85)
         mix.stack(b, x - side * 2.0, bases, 1, 4)
 
@@ -499,7 +501,7 @@ def draw_mixer():
             mix.metal(1, "GND", x + side * (w / 2 + 0.6), tail - 1.2, x + side * (w / 2 + 1.4), bottom - 0.2)
             continue
         outside = x + side * (w / 2 + 0.9)
-        mix.vias(1, net, outside, head + 0.07, side * 0.25, bottom - 1.3)
+        mix.vias(1, net, outside, head + 0.07, side * 0.25, bottom - 1.45)
         mix.vias(1, "TAIL", outside, tail - 5.4, side * 0.25, tail - 0.07)
         mix.terminal("mixer_emitter_" + net[1], "sink", 1, x - w / 2, head + 0.07, x + w / 2, head + 0.33)
         mix.terminal("mixer_tail", "source", 1, x - w / 2, tail - 0.33, x + w / 2, tail - 0.07)
@@ -523,7 +525,7 @@ def draw_mixer():
     bus = (top + 1.8, top + 7.8)
     heads = bus[1] + 6.5
     for net, side in (("IFP", -1), ("IFN", 1)):
-        mix.vias(3, net, side * slot, rows["xq4"] + 1.05, side * lines, heads - 6.4)
+        mix.vias(3, net, side * slot, rows["xq4"] + 1.2, side * lines, heads - 6.4)
         for level in (3, 4):
             mix.metal(level, net, side * slot, heads - 6.5, side * lines, heads - 6.0)
 
