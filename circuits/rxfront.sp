@@ -22,11 +22,11 @@ xbuf ifip ifin IFP IFN iif VCC GND if_buffer
 * wire resistance inside the core, which its extraction leaves out
 * Each value is the typical figure of scripts/wire_report.py for the path named, and the
 * report fails when a value here differs from the drawing.
-rw_lnae lnae_core lnae 0.080                 $ wire estimate: lna_emitter
-rw_lnab lnab_core lnab 0.153                 $ wire estimate: lna_base
-rw_vcc vcc_core VCC 0.223                    $ wire estimate: lna_vcc
-rw_gnd gnd_core GND 0.322                    $ wire estimate: lna_gnd
-rw_tail tail_core tail 0.001                 $ wire estimate: mixer_tail
+rw_lnae lnae_core lnae 0.112                 $ wire estimate: lna_emitter
+rw_lnab lnab_core lnab 0.221                 $ wire estimate: lna_base
+rw_vcc vcc_core VCC 0.361                    $ wire estimate: lna_vcc
+rw_gnd gnd_core GND 0.321                    $ wire estimate: lna_gnd
+rw_tail tail_core tail 0.353                 $ wire estimate: mixer_tail
 
 * wire load estimates outside the core
 cw_mixin MIXIN GND 10f
