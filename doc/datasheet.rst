@@ -21,8 +21,10 @@ conversion gain from a 10 MHz measurement and reads the bias currents.
 The LNA is an inductively degenerated npn13G2 cascode whose 320 emitters at 3.6 mA
 put the optimum source resistance near 50 ohm at RFIN, so one network gives the noise
 match and the power match. L_b (4.4 nH) and L_e (0.9 nH) are lumped inductors of
-Q = 10 outside the core. R_L is 120 ohm, half rppd and half rsil, so its temperature
-coefficient offsets the fall of Q1's g_m as it warms. The mixer is a Gilbert cell with
+Q = 10 outside the core. R_L is 140 ohm, half rppd and half rsil, so its temperature
+coefficient offsets the fall of Q1's g_m as it warms. Q1's bias mirror and the 1/20
+monitor are Nx=4 units spread through Q1's array with their emitters on Q1's own
+emitter node, so they share L_e and the emitter wiring with Q1. The mixer is a Gilbert cell with
 80 ohm rsil emitter degeneration, 400 ohm rsil loads and 0.15 pF IF capacitors. Its
 transconductor is driven single-ended with the other base bypassed, and the shared
 emitter node returns through L_T (5 nH, resonated at 2.45 GHz). The bench current
@@ -31,11 +33,13 @@ near 100 mV over temperature. A two-stage CML limiter drives the quad, and its o
 common mode sits an rppd drop below VCC that follows R_D I_0, so the transconductor's
 V_CE stays under 1.5 V at every corner. The IF followers run at 3 mA a side.
 
-The LNA, mixer and bias are drawn as one cell, the core (514 by 307 um), which passes
-the kit's DRC decks and LVS (``signoff run signoff/core.toml --release`` at commit
-07c193c). Every transistor figure below is simulated with that core
+The LNA, mixer and bias are drawn as one cell, the core (408 by 334 um), which passes
+the kit's DRC decks and LVS. Every transistor figure below is simulated with that core
 extracted from its layout, and with the limiter, IF buffer, test-mode block, mode
-logic and inductors as schematics.
+logic and inductors as schematics. The extraction holds capacitance only, so the
+resistance of the core's wiring is estimated from the drawing (*Wiring of the core*)
+and placed in series with the core's LNAE, LNAB, VCC, GND and TAIL pins in the top
+level.
 
 Pins
 ----

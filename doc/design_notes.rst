@@ -308,3 +308,49 @@ two gates, and stopped in the power grid with PDN-0185: the platform's TopMetal1
 straps need a core about 54 um wide. The die is now 100 by 100 um with a 64 by 65 um
 core inside the ring (flow/tm_decode/config.mk). The decoder stays two gates and four
 port buffers, and the rest of the core is filler.
+
+Base and emitter coupling in the first TopMetal redraw
+------------------------------------------------------
+The first redraw of Q1's array took every unit's base and collector up in via stacks
+0.27 um from the emitter's, ran the base on a TopMetal1 band under the emitter's
+TopMetal2 strip, and joined the collector bands between the columns under the base
+bands. Its wiring was well under the limits (emitter 0.118 ohm at the high-end
+values), but the extracted core had 645 fF from base to emitter, 622 fF from emitter
+to Q1's collector and 174 fF from base to collector, against 127, 123 and 22 fF on
+the old drawing, and the gain at tt was 18.38 dB against 20.06 dB
+(``signoff sim signoff/rxfront.toml conv --corner tt`` on the working tree before
+commit f389e62). We moved the base and collector stacks 2.6 um off the emitter's by
+taking Q1's Metal1 base and collector bars out to 4 um, narrowed the emitter's Metal3
+to Metal5 to 1 um and its TopMetal2 strips to 3.2 um, and joined the collector bands
+only at the sides of the array. That gave 215, 170 and 50 fF and 19.34 dB at tt, for
+0.05 ohm more on the emitter path. Each fF from base to emitter adds to Q1's
+C_pi (823 fF at tt): 130 fF put in by hand cost 0.25 dB.
+
+Gain short at ss_bcs_hot on the redrawn core
+--------------------------------------------
+With the redrawn mixer merged, the conv bench read 15.95 dB at ss_bcs_hot against the
+16 dB limit (``signoff sim signoff/rxfront.toml conv --corner ss_bcs_hot --samples 0``
+on the working tree of the merge). Three things had moved against the old extracted
+figure of 17.12 dB. The wire estimates cost 0.03 dB. The LNA's wiring capacitance was
+larger (above), and so were the base's 186 fF to ground against 68 fF. The redrawn
+R_D is two stripes of 57 um a side where the old one was four of 28 um, and the rsil
+model adds its end resistance once for each stripe, so the extracted R_D fell by
+about 2% and the static gain in TM=01 by 0.2 dB (10.25 against 10.45 dB at tt). The
+old drawing had that end resistance as extra gain that the schematic does not have.
+We raised R_L from 120 to 140 ohm, still half rppd and half rsil. The gain at
+ss_bcs_hot is now 16.68 dB; the cost is IIP3 at ff_cold (-11.66 dBm from the twotone
+bench against -9.77 dBm before), compression at ff_cold (0.33 dB against 0.19 dB) and
+the LNA's least mu at ss_hot (1.19 against 1.26), all within their limits
+(``signoff run signoff/rxfront.toml`` at commit 4078d9e).
+
+LNA current read across the open emitter path
+---------------------------------------------
+With the monitor on Q1's emitter node, the tm10 bench first read the LNA current as
+the voltage of the LNAE node over L_e's series resistance. With L_e's node opened by
+the planted fault, that node floats and the bench read 0.85 A, so the row failed for a
+reason that a real part does not have. The bench now reads the voltage at the node
+between L_e's inductance and its series resistance, which carries the current that
+really flows. With the fault's patch applied, the pin reads -255 uA at tt, a current
+out of the pin, against the 125 uA or so that the mixer's share alone would give
+(``signoff sim signoff/rxfront.toml tm10 --corner tt --schematic``). So tm10_monitor
+still fails, and the reading is far outside the tester's window of 242 to 367 uA.

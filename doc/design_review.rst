@@ -155,3 +155,42 @@ are on the extracted core from the run of Results unless they say otherwise.
      - resolved by trial
      - scripts/draw_core.py draws the core from the kit's PCells with klayout.db.
      - signoff/core.toml, run: DRC clean, LVS match, extraction, and S11 on the extracted core at every corner.
+
+Findings on the drawn core
+--------------------------
+
+A later review read the drawn core and its netlists and ran the extracted core with
+resistors added by hand. Its four findings are below. The figures of the fix come from
+``signoff run signoff/rxfront.toml`` at commit 4078d9e on the redrawn core with the
+wire estimates in, and from ``make wires``, ``make rules`` and ``make balance`` at the
+same commit (see *Wiring of the core*).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-10
+     - Q1's emitter path was drawn in thin Metal3 and Metal4 with 2x2 vias, 5.8 to 10.7 ohm by hand, which no simulation saw. At 10.7 ohm in series with L_e the gain at ss_bcs_hot is 14.26 dB and the noise figure 6.23 dB.
+     - serious
+     - Q1 redrawn with emitter, base and collector networks on TopMetal2, TopMetal1 and Metal5 and full-length via arrays, the mirror and monitor on the same emitter node, and every path over 1 mA drawn wide. A mesh solver of our own reports each path, and the top level carries the typical figures as marked estimates at LNAE, LNAB, VCC, GND and TAIL.
+     - ``make wires`` in CI, run: emitter 0.165 ohm and base 0.275 ohm at the high-end values, every other path under 1 ohm (0.963 ohm worst source on the mixer's supply). Every row met on the redrawn core with the estimates in: gain 16.68 dB and NF 4.68 dB at ss_bcs_hot.
+   * - RV-11
+     - LU.b passed because the npn13G2 cell's uncontacted p+ ring counted as a tie. The nearest contacted tie was 32 to 84 um from Q1's devices and 75 to 84 um from the quad.
+     - serious
+     - Contacted ptap rings on GND around Q1's array and around the quad and transconductor, a contacted strip between every two rows of Q1, and a tie beside the bias reference. ``scripts/layout_rules.py`` counts only pSD Activ that holds a contact under Metal1, outside any transistor.
+     - ``make rules`` in CI, run: LU.b with 6.07 um to spare (the old core reads -70.1 um under the new measure). Known-answer tests with a bare ring, a ring with a contact but no Metal1, a contacted ring, and contacted p+ inside a transistor.
+   * - RV-12
+     - R_D drawn AAAA BBBB, IFP with 34.7 fF in all and 15.2 fF to VCC against IFN's 23.8 and 2.1 fF, quad emitter leads of 21.6 and 38 um, the LO entering beside the coupling capacitor, and pins labelled inside the cell.
+     - moderate
+     - R_D interdigitated ABBA with end dummies, the quad in one column with four equal emitter leads, IFP and IFN mirrored, the LO entering on the mixer's far side, and every pin labelled at the cell's edge. The drawing reads its device sizes from the block netlists.
+     - ``make balance`` in CI, run: 60.7 and 62.3 fF in total, 13.8 and 13.3 fF to VCC (2.5% and 3.9%, limit 10%). DRC and LVS of the core. An LO leakage row was not added, because the double balance puts the LO at -137 dBm at the RF source, so such a row could not fail.
+   * - RV-13
+     - TM=10 read a copy of the mirror node, so a part with L_e open read 301.9 uA, inside the accept window.
+     - serious
+     - The monitor is four Nx=4 units with their emitters on Q1's emitter node, fed from IBL through 100 kohm like the mirror. The tm10 bench reads the LNA current across L_e's own series resistance. A row holds the reading inside the tester's accept window.
+     - Rows tm10_monitor (-4.33% at worst, ff_hot), tm10_screen (269.6 to 334.2 uA against 242 to 367 uA) and tm10_bias_shift, run. The planted fault lna_emitter_open, which opens L_e's emitter node, is caught by tm10_monitor.

@@ -12,6 +12,8 @@ from scipy.sparse import coo_matrix, diags
 from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import spsolve
 
+from layout_rules import load
+
 # layer map by level, via k joins levels k and k + 1
 METAL = {1: ("Metal1", (8, 0)), 2: ("Metal2", (10, 0)), 3: ("Metal3", (30, 0)), 4: ("Metal4", (50, 0)),
          5: ("Metal5", (67, 0)), 6: ("TopMetal1", (126, 0)), 7: ("TopMetal2", (134, 0))}
@@ -70,20 +72,6 @@ def read_paths(path):
         raise SystemExit(f"error: {path} is missing")
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise SystemExit(f"error: cannot read {path}: {error!r}")
-
-
-def load(path, cell_name):
-    if not Path(path).is_file():
-        raise SystemExit(f"error: {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SystemExit(f"error: cannot read {path}: {error}")
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise SystemExit(f"error: {path} has no cell {cell_name}")
-    return layout, cell
 
 
 def region(layout, cell, layer):

@@ -19,6 +19,7 @@ SHEET[2] = SHEET[4] = SHEET[5] = SHEET[3]
 CUT = {1: (9, 20), 2: (9, 20), 3: (9, 20), 4: (9, 20), 5: (2.2, 4.0), 6: (1.1, 2.2)}
 
 # the script's own table, so that a path added to the drawing is tested here too
+sys.path.insert(0, str(SCRIPT.parent))
 _spec = importlib.util.spec_from_file_location("wire_report", SCRIPT)
 _module = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(_module)
