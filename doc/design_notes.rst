@@ -308,3 +308,53 @@ two gates, and stopped in the power grid with PDN-0185: the platform's TopMetal1
 straps need a core about 54 um wide. The die is now 100 by 100 um with a 64 by 65 um
 core inside the ring (flow/tm_decode/config.mk). The decoder stays two gates and four
 port buffers, and the rest of the core is filler.
+
+Mixer layout: unequal IF wiring, untied HBTs and thin current paths
+-------------------------------------------------------------------
+The first mixer drawing ran IFP beside the VCC track for most of its way to the
+edge, so IFP carried 34.7 fF of wiring capacitance (15.2 fF of it to VCC) against
+23.8 fF (2.1 fF) on IFN. No HBT of the mixer had a contacted tie within 20 um,
+because the npn13G2 cell's own p+ ring has no contacts, and the emitter, collector
+and load currents ran in narrow lines through two-by-two via arrays.
+
+The mixer is now drawn around its quad:
+
+- The quad is one column between the transconductor devices, which stand upright
+  with their collectors facing it. From the top it holds xq3, xq5, xq6 and xq4, so
+  the ca devices sit at the ends and the cb devices in the middle, and both pairs
+  share the column's centre. Each collector plate runs the length of the column and
+  feeds its two quad emitters through the same 2.7 um stub of Metal2, so the four
+  emitter leads are equal and none crosses another.
+- R_D is two stripes a resistor in the order D A B B A D. A's stripes are joined by
+  a Metal1 bar above B's bridge, and both ends of each resistor sit next to the quad.
+  IFP and IFN rise over the two halves of the column as mirrored Metal3 and Metal4
+  lines, and the IF capacitors and outputs mirror each other about it. The LO lines
+  leave on the right edge, away from the LNA and MIXIN.
+- A ptap guard ring with contacts all along surrounds the quad and the pair, and a
+  second strip runs above the replica and the monitor copy.
+- The emitter, tail, collector, load and supply currents run in plates with one or
+  two via levels of large arrays, which keeps each path under 1 ohm at the high-end
+  sheet and via values. From the R_D heads to the mixer's VCC port is at most
+  0.65 ohm, so the core's route from there to the VCC pin has about 0.35 ohm left.
+
+================================================  ===============  ===============
+Figure                                            First drawing    Now
+================================================  ===============  ===============
+IFP wiring capacitance, in all and to VCC         34.7, 15.2 fF    56.7, 13.6 fF
+IFN wiring capacitance, in all and to VCC         23.8, 2.1 fF     58.3, 13.3 fF
+Farthest mixer N+ from a contacted tie            90 um            12.8 um
+Mixer cell                                        171 by 165 um    106 by 170 um
+================================================  ===============  ===============
+
+``make balance`` gives the capacitances and fails when IFP and IFN differ by more
+than 10% of the larger. Both IF nets now carry more wiring than before, because the
+IF lines are wide for resistance. The R_D C_IF pole of the extracted core therefore
+sits near 1.9 GHz rather than 2.1 GHz, which costs about 0.02 dB at 300 MHz.
+
+R_D is now two segments a side rather than four. The rsil model puts 2.25 ohm of
+end resistance (rzspec/w at w = 2 um) at each segment end, so the extracted R_D is
+404.5 ohm against 413.5 ohm before and 400 ohm in the schematic. That is about
+0.19 dB of gain, and the added wiring capacitance costs about 0.09 dB more: the conv
+bench at tt reads 19.78 dB against 20.06 dB with the first drawing (commit 541f2ad).
+``signoff run signoff/rxfront.toml --only spec`` at commit 3da6c5a meets every row,
+with the worst gain at 16.80 dB (ss_bcs_hot) against 17.12 dB in the release run.
