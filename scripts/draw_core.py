@@ -424,6 +424,8 @@ def draw_mixer():
     half = NX["xq3"] * 0.925
     outline = half + 2.425
     pad = half + 1.9
+    path = {"IFP": "mixer_load_p", "IFN": "mixer_load_n", "VCC": "mixer_vcc", "ca": "mixer_collector_a",
+            "cb": "mixer_collector_b", "ea": "mixer_emitter_a", "eb": "mixer_emitter_b"}
     rows = {}
     for k, (name, c, b, e, side) in enumerate(quad):
         y = (1.5 - k) * pitch
@@ -445,8 +447,8 @@ def draw_mixer():
 
         # emitter lead
         mix.metal(2, e, side * (half - 0.2), y - 2.1, side * (outline + 0.075), y + 0.77)
-        mix.terminal("mixer_load_" + c[2].lower(), "sink", 1, -half, y + 1.02, half, y + 1.46)
-        mix.terminal("mixer_collector_" + e[1], "sink", 2, -half, y - 0.785, half, y + 0.77)
+        mix.terminal(path[c], "sink", 1, -half, y + 1.02, half, y + 1.46)
+        mix.terminal(path[e], "sink", 2, -half, y - 0.785, half, y + 0.77)
 
     # transconductor pair, upright on both sides of the quad, collectors facing it
     # xqb is the mirror image of xqa. Each collector plate reaches both ends of the column.
@@ -469,8 +471,8 @@ def draw_mixer():
         # emitter down the outer side, then inward as a band over the R_E head
         mix.metal(2, e, x + side * 0.77, band[0], x - side * 5.1, reach)
         mix.metal(2, e, x - side * 5.1, band[0], -side * 0.25, band[1])
-        mix.terminal("mixer_emitter_" + e[1], "source", 2, *bar)
-        mix.terminal("mixer_collector_" + c[1], "source", 1, x + side * 1.02, -reach, x + side * 1.46, reach)
+        mix.terminal(path[e], "source", 2, *bar)
+        mix.terminal(path[c], "source", 1, x + side * 1.02, -reach, x + side * 1.46, reach)
 
     # guard ring
     # Contacts run all along the strips, so no part of the tie is more than 6 um from one. The
@@ -503,7 +505,7 @@ def draw_mixer():
         outside = x + side * (w / 2 + 0.9)
         mix.vias(1, net, outside, head + 0.07, side * 0.25, bottom - 1.45)
         mix.vias(1, "TAIL", outside, tail - 5.4, side * 0.25, tail - 0.07)
-        mix.terminal("mixer_emitter_" + net[1], "sink", 1, x - w / 2, head + 0.07, x + w / 2, head + 0.33)
+        mix.terminal(path[net], "sink", 1, x - w / 2, head + 0.07, x + w / 2, head + 0.33)
         mix.terminal("mixer_tail", "source", 1, x - w / 2, tail - 0.33, x + w / 2, tail - 0.07)
 
     # tail plate, wide down to the bottom edge, and the tail capacitor beside it
@@ -550,8 +552,7 @@ def draw_mixer():
             continue
         joint = "rd_" + member
         mix.metal(1, joint, x - w / 2, crest + 0.07, x + w / 2, crest + (1.2 if member == "b" else 3.2))
-        path = {"IFP": "mixer_load_p", "IFN": "mixer_load_n", "VCC": "mixer_vcc"}[net]
-        mix.terminal(path, "source", 1, x - w / 2, heads - 0.33, x + w / 2, heads - 0.07)
+        mix.terminal(path[net], "source", 1, x - w / 2, heads - 0.33, x + w / 2, heads - 0.07)
     mix.metal(1, "rd_b", xs[2] - w / 2, crest + 0.07, xs[3] + w / 2, crest + 1.2)
     mix.metal(1, "rd_a", xs[1] - w / 2, crest + 1.6, xs[4] + w / 2, crest + 3.2)
     ceiling = crest + 3.7
@@ -604,9 +605,13 @@ def draw_mixer():
     x = bypass + 4.3
     mix.npn(x, device, NX["xqr"], "IBM", "br", "er", cx=(x - 1,), ex=(x,), bx=(x + 1,), top=3)
     mix.npn(x + 6, device, NX["xqmm"], "MONC", "bmm", "emm", cx=(x + 5,), ex=(x + 6,), bx=(x + 7,), top=3)
+
+    # contacted tie above them, joined to the guard ring
     mix.place("ptap1", {"w": f"{x + 10 - outer:.2f}u", "l": "1u"}, outer, bottom - 2.4)
     mix.metal(1, "GND", outer - 0.8, bottom - 2.37, x + 9.92, bottom - 1.43)
     mix.metal(1, "GND", outer - 0.8, bottom - 2.37, outer - 0.08, bottom - 0.5)
+
+    # lanes down to the channel, resistors hanging below it
     track = {"MONC": device - 4.3, "er": device - 5.5, "br": device - 6.7, "emm": device - 7.9,
              "bmm": device - 9.1, "inb": device - 11.5, "IBM": supply, "GND": ground}
     spans = {net: [] for net in track}
@@ -648,9 +653,9 @@ def draw_mixer():
     spans["GND"] += [left, right - 1.0]
     for net, xs_net in spans.items():
         mix.hwire(4, net, track[net], min(xs_net), max(xs_net), 1.0 if net == "GND" else 0.6)
-    for x in (-20.0, -13.5, 13.5, 35.0, 50.0):
-        mix.tap(x - 1, ground - 1, 2, 2)
-        mix.stack("GND", x, ground, 1, 4)
+    for spot in (-20.0, -13.5, 13.5, x + 10.0, x + 25.0):
+        mix.tap(spot - 1, ground - 1, 2, 2)
+        mix.stack("GND", spot, ground, 1, 4)
     mix.via(3, "MONC", left + 1.8, track["MONC"])
     mix.hwire(3, "MONC", track["MONC"], left, left + 1.8)
     ports.update({"TAIL": (2, 0.0, floor + 0.3), "IBM": (4, left + 0.3, supply), "MONC": (3, left + 0.3, track["MONC"]),
