@@ -43,7 +43,8 @@ reset
 op
 let i_lna_normal = (320/352)*v(xdut.xpath.xle.mid)/@r.xdut.xpath.xle.r1[resistance]
 let i_atest_normal_ua = 1e6*abs(i(vforce))
-let bias_shift_pct = 100*($i_lna_mon/i_lna_normal - 1)
+* A part whose LNA carries nothing reads -100% here instead of stopping on a division by zero.
+let bias_shift_pct = 100*($i_lna_mon/(i_lna_normal + 1e-15) - 1)
 echo "i_mon_ua = $i_mon_ua"
 echo "i_lna_ua = $i_lna_ua"
 echo "monitor_error_pct = $monitor_error_pct"
