@@ -89,42 +89,42 @@ from the routed gates of the stock flow, judged once.
 
 .. generated run: scripts/doc_tables.py, do not edit below
 
-The tables marked as generated come from signoff run signoff/rxfront.toml --release at commit 07c193c.
+The tables marked as generated come from signoff run signoff/rxfront.toml --release at commit b682d73.
 
 .. end of generated run
 
 .. generated characteristics: scripts/doc_tables.py, do not edit below
 
-==========================================================  =============================================  ========  ==========  ========  ====  =============  ==============
-Parameter                                                   Conditions                                     Min       Typ         Max       Unit  Limit          Simulated on
-==========================================================  =============================================  ========  ==========  ========  ====  =============  ==============
-Conversion gain, source EMF to IF load                      -46 dBm, LO -10 and 0 dBm                      17.12     20.06       20.65     dB    >= 16          extracted core
-Conversion gain after a supply ramp, mode set by the logic  -46 dBm, LO -10 dBm                            17.09     19.77       20.31     dB    >= 16          extracted core
-Conversion gain, 8 mismatch samples                         tt, LO -10 dBm                                 19.78                 20.3      dB    >= 16          extracted core
-Gain at -26 dBm against -46 dBm                             LO -10 and 0 dBm                               0.1193    0.1517      0.186     dB    <= 1           extracted core
-Cascade IIP3                                                2.45 and 2.46 GHz, -40 dBm a tone, LO -10 dBm  -9.822    -8.634      -7.862    dBm   >= -15         model
-Cascade IIP3 of the whole circuit                           as above, LO -10 and 0 dBm                     -9.765    -8.998      -8.052    dBm   >= -15         extracted core
-Model conversion gain against the transistors               -46 dBm, LO -10 dBm                            0.0014    0.0072      0.0152    dB    <= 0.8         model
-DSB noise figure (estimate from .noise)                     LO -10 and 0 dBm                               2.527     3.111       4.435     dB    <= 5.5         extracted core
-S11, worst over 2.4 to 2.5 GHz                                                                             -19.59    -18.56      -12.11    dB    <= -7          extracted core
-S11, 8 mismatch samples                                     tt                                             -19.82                -17.54    dB    <= -7          extracted core
-LNA optimum source resistance at RFIN                       2.45 GHz                                       47.73     56.56       66.73     ohm   recorded       extracted core
-Least Edwards-Sinsky mu, 0.1 to 20 GHz                      LNA with its mixer load                        1.265     1.329       1.429           >= 1           extracted core
-Largest HBT V_CE, normal mode                               -26 dBm, LO -10 and 0 dBm                      1.17      1.277       1.402     V     <= 1.5         extracted core
-Largest HBT V_CE, TM=01                                                                                    1.238     1.323       1.406     V     <= 1.5         extracted core
-Supply power, VCC and VDDD                                  normal mode                                    38.52     38.52       38.52     mW    <= 46          extracted core
-Test-mode prediction error                                  LO -10 and 0 dBm                               0.0419    0.1209      0.3587    dB    <= 1           extracted core
-Test-mode prediction error, 8 mismatch samples              tt                                             0.0815                0.2031    dB    <= 1           extracted core
-IFP - IFN DC difference in TM=01                                                                           0.327     0.467       0.561     mV    <= 150         extracted core
-IFP - IFN DC difference in TM=01, 8 mismatch samples        tt                                             1.273                 15.74     mV    <= 150         extracted core
-TM=10 ATEST current against (I_LNA + I_MIX)/20              ATEST at 1.2 V                                 -4.857    -1.514      2.705     %     >= -10, <= 10  extracted core
-LNA current in TM=10 against TM=00                                                                         -0.01487  -0.0001317  0.002058  %     >= -1, <= 1    extracted core
-Conversion gain in TM=11 against TM=00                                                                     0         0           0.0007    dB    <= 0.1         extracted core
-Mode logic testbench failures                               every code and power-up                        0         0           0               <= 0           RTL
-Mode logic routing violations                               stock OpenROAD flow                            0         0           0               <= 0           routed gates
-Mode logic worst slack, slow Liberty                        1.08 V, 125 C, 5% derate                       0.2752    0.2752      0.2752    ns    >= 0           routed gates
-Mode logic worst slack, fast Liberty                        1.32 V, -40 C, 5% derate                       0.1167    0.1167      0.1167    ns    >= 0           routed gates
-==========================================================  =============================================  ========  ==========  ========  ====  =============  ==============
+==========================================================  =============================================  =======  =========  =======  ====  =============  ==============
+Parameter                                                   Conditions                                     Min      Typ        Max      Unit  Limit          Simulated on
+==========================================================  =============================================  =======  =========  =======  ====  =============  ==============
+Conversion gain, source EMF to IF load                      -46 dBm, LO -10 and 0 dBm                      16.68    19.69      20.56    dB    >= 16          extracted core
+Conversion gain after a supply ramp, mode set by the logic  -46 dBm, LO -10 dBm                            16.64    19.21      20       dB    >= 16          extracted core
+Conversion gain, 8 mismatch samples                         tt, LO -10 dBm                                 19.5                20       dB    >= 16          extracted core
+Gain at -26 dBm against -46 dBm                             LO -10 and 0 dBm                               0.1267   0.1874     0.329    dB    <= 1           extracted core
+Cascade IIP3                                                2.45 and 2.46 GHz, -40 dBm a tone, LO -10 dBm  -12.44   -9.827     -8.253   dBm   >= -15         model
+Cascade IIP3 of the whole circuit                           as above, LO -10 and 0 dBm                     -11.65   -9.554     -8.287   dBm   >= -15         extracted core
+Model conversion gain against the transistors               -46 dBm, LO -10 dBm                            0.0022   0.0106     0.0163   dB    <= 0.8         model
+DSB noise figure (estimate from .noise)                     LO -10 and 0 dBm                               2.634    3.331      4.684    dB    <= 5.5         extracted core
+S11, worst over 2.4 to 2.5 GHz                                                                             -14.59   -13.52     -10.32   dB    <= -7          extracted core
+S11, 8 mismatch samples                                     tt                                             -13.86              -13.4    dB    <= -7          extracted core
+LNA optimum source resistance at RFIN                       2.45 GHz                                       44.47    51.61      59.84    ohm   recorded       extracted core
+Least Edwards-Sinsky mu, 0.1 to 20 GHz                      LNA with its mixer load                        1.19     1.233      1.3            >= 1           extracted core
+Largest HBT V_CE, normal mode                               -26 dBm, LO -10 and 0 dBm                      1.167    1.26       1.393    V     <= 1.5         extracted core
+Largest HBT V_CE, TM=01                                                                                    1.237    1.323      1.406    V     <= 1.5         extracted core
+Supply power, VCC and VDDD                                  normal mode                                    38.52    38.52      38.52    mW    <= 46          extracted core
+Test-mode prediction error                                  LO -10 and 0 dBm                               0.0371   0.131      0.3503   dB    <= 1           extracted core
+Test-mode prediction error, 8 mismatch samples              tt                                             0.054               0.1978   dB    <= 1           extracted core
+IFP - IFN DC difference in TM=01                                                                           0.322    0.458      0.547    mV    <= 150         extracted core
+IFP - IFN DC difference in TM=01, 8 mismatch samples        tt                                             0.01                30.35    mV    <= 150         extracted core
+TM=10 ATEST current against (I_LNA + I_MIX)/20              ATEST at 1.2 V                                 -4.327   -1.26      0.1913   %     >= -10, <= 10  extracted core
+LNA current in TM=10 against TM=00                                                                         -0.3375  4.485e-05  0.05017  %     >= -1, <= 1    extracted core
+Conversion gain in TM=11 against TM=00                                                                     0        0.0005     0.0007   dB    <= 0.1         extracted core
+Mode logic testbench failures                               every code and power-up                        0        0          0              <= 0           RTL
+Mode logic routing violations                               stock OpenROAD flow                            0        0          0              <= 0           routed gates
+Mode logic worst slack, slow Liberty                        1.08 V, 125 C, 5% derate                       0.2752   0.2752     0.2752   ns    >= 0           routed gates
+Mode logic worst slack, fast Liberty                        1.32 V, -40 C, 5% derate                       0.1167   0.1167     0.1167   ns    >= 0           routed gates
+==========================================================  =============================================  =======  =========  =======  ====  =============  ==============
 
 .. end of generated characteristics
 
@@ -142,26 +142,26 @@ HBT                      Normal mode, -26 dBm    TM=01
 =======================  ======================  ======================
 xlo.xq1a                 1.115 (ss_cold LO 0)    0.838 (ff_cold LO -10)
 xlo.xq1b                 1.116 (ss_cold LO 0)    1.204 (ss_cold LO -10)
-xlo.xq2a                 1.042 (ss_cold LO -10)  0.564 (ff_cold LO -10)
-xlo.xq2b                 1.045 (ss_cold LO -10)  0.841 (ff_cold LO -10)
-xpath.xbuf.xqfn          1.350 (ss_cold LO 0)    1.140 (ss_cold LO -10)
-xpath.xbuf.xqfp          1.349 (ss_cold LO 0)    1.206 (ss_cold LO -10)
+xlo.xq2a                 1.038 (ss_cold LO -10)  0.564 (ff_cold LO -10)
+xlo.xq2b                 1.043 (ss_cold LO -10)  0.841 (ff_cold LO -10)
+xpath.xbuf.xqfn          1.339 (ss_cold LO 0)    1.128 (ss_cold LO -10)
+xpath.xbuf.xqfp          1.340 (ss_cold LO 0)    1.192 (ss_cold LO -10)
 xpath.xcore.xbias.xqref  0.861 (ss_cold LO -10)  0.861 (ss_cold LO -10)
-xpath.xcore.xbias.xqs    1.217 (ff_hot LO -10)   1.216 (ff_hot LO -10)
-xpath.xcore.xlna.xd1     0.865 (ss_cold LO -10)  0.865 (ss_cold LO -10)
+xpath.xcore.xbias.xqs    1.215 (ff_hot LO -10)   1.215 (ff_hot LO -10)
+xpath.xcore.xlna.xd1     0.866 (ss_cold LO 0)    0.865 (ss_cold LO -10)
 xpath.xcore.xlna.xd2     0.865 (ss_cold LO -10)  0.865 (ss_cold LO -10)
-xpath.xcore.xlna.xq1     1.301 (ff_cold LO -10)  1.406 (ff_hot LO -10)
-xpath.xcore.xlna.xq2     1.043 (ff_cold LO -10)  1.253 (ff_cold LO -10)
-xpath.xcore.xlna.xqm     0.836 (ss_cold LO -10)  0.740 (ss_cold LO -10)
-xpath.xcore.xlna.xqmon   1.300 (ff_cold LO -10)  1.312 (ff_cold LO -10)
-xpath.xcore.xmix.xq3     1.300 (ss_cold LO 0)    1.041 (ss_cold LO -10)
-xpath.xcore.xmix.xq4     1.290 (ss_cold LO 0)    0.983 (ss_cold LO -10)
-xpath.xcore.xmix.xq5     1.319 (ss_cold LO 0)    0.981 (ss_cold LO -10)
-xpath.xcore.xmix.xq6     1.322 (ss_cold LO 0)    1.046 (ss_cold LO -10)
-xpath.xcore.xmix.xqa     1.402 (ff_hot LO -10)   1.256 (ff_hot LO -10)
-xpath.xcore.xmix.xqb     1.261 (ff_hot LO -10)   1.239 (ff_hot LO -10)
-xpath.xcore.xmix.xqmm    1.208 (ff_cold LO -10)  1.213 (ff_cold LO -10)
-xpath.xcore.xmix.xqr     0.896 (ss_cold LO -10)  0.874 (ss_cold LO -10)
+xpath.xcore.xlna.xq1     1.297 (ff_cold LO -10)  1.406 (ff_hot LO -10)
+xpath.xcore.xlna.xq2     0.987 (ff_cold LO -10)  1.250 (ff_cold LO -10)
+xpath.xcore.xlna.xqm     0.852 (ss_cold LO -10)  0.740 (ss_cold LO -10)
+xpath.xcore.xlna.xqmon   1.310 (ff_cold LO -10)  1.312 (ff_cold LO -10)
+xpath.xcore.xmix.xq3     1.300 (ss_cold LO 0)    1.051 (ss_cold LO -10)
+xpath.xcore.xmix.xq4     1.288 (ss_cold LO 0)    0.995 (ss_cold LO -10)
+xpath.xcore.xmix.xq5     1.297 (ss_cold LO 0)    0.993 (ss_cold LO -10)
+xpath.xcore.xmix.xq6     1.305 (ss_cold LO 0)    1.056 (ss_cold LO -10)
+xpath.xcore.xmix.xqa     1.393 (ff_hot LO -10)   1.256 (ff_hot LO -10)
+xpath.xcore.xmix.xqb     1.258 (ff_hot LO -10)   1.239 (ff_hot LO -10)
+xpath.xcore.xmix.xqmm    1.211 (ff_cold LO -10)  1.213 (ff_cold LO -10)
+xpath.xcore.xmix.xqr     0.897 (ss_cold LO -10)  0.874 (ss_cold LO -10)
 =======================  ======================  ======================
 
 .. end of generated vce
@@ -200,18 +200,18 @@ benches/model.py.
 =============================================  =====  =======  ======  =======  ======  ==========
 figure                                         tt     ss_cold  ss_hot  ff_cold  ff_hot  ss_bcs_hot
 =============================================  =====  =======  ======  =======  ======  ==========
-LNA gain, source EMF to LNA output (dB)        12.87  13.10    12.02   13.23    12.96   10.69
-LNA noise figure (dB)                          1.84   1.88     2.34    1.49     1.72    2.39
-LNA IIP3 (dBm)                                 -2.32  -3.27    -2.99   -3.06    -1.27   -2.41
-LNA output resistance (ohm)                    96.17  92.67    103.35  85.61    97.28   92.62
-Mixer and buffer gain, LNA output to IF (dB)   7.20   7.56     6.96    7.37     6.80    6.44
-Mixer and buffer DSB noise figure (dB)         7.96   7.75     8.60    7.57     8.18    8.82
-Mixer and buffer IIP3, referred to RFIN (dBm)  -7.48  -7.60    -6.15   -8.79    -7.82   -6.41
-Model conversion gain (dB)                     20.07  20.66    18.98   20.60    19.76   17.13
-Chain transient conversion gain (dB)           20.06  20.65    18.98   20.60    19.75   17.12
-Model DSB noise figure (dB)                    3.12   2.99     4.02    2.54     3.09    4.44
-Model compression at -26 dBm (dB)              0.16   0.17     0.13    0.21     0.16    0.13
-Model cascade IIP3 (dBm)                       -8.63  -8.97    -7.86   -9.82    -8.69   -7.87
+LNA gain, source EMF to LNA output (dB)        12.76  13.06    11.68   13.47    12.86   10.55
+LNA noise figure (dB)                          2.08   2.11     2.65    1.67     1.95    2.67
+LNA IIP3 (dBm)                                 -5.84  -7.24    -4.18   -9.48    -5.11   -3.94
+LNA output resistance (ohm)                    97.64  94.06    101.20  89.19    99.28   93.62
+Mixer and buffer gain, LNA output to IF (dB)   6.94   7.33     6.70    7.09     6.51    6.15
+Mixer and buffer DSB noise figure (dB)         7.95   7.74     8.72    7.47     8.16    8.83
+Mixer and buffer IIP3, referred to RFIN (dBm)  -7.62  -7.58    -6.41   -9.38    -7.84   -6.25
+Model conversion gain (dB)                     19.70  20.39    18.39   20.56    19.37   16.70
+Chain transient conversion gain (dB)           19.69  20.38    18.38   20.56    19.36   16.68
+Model DSB noise figure (dB)                    3.34   3.19     4.35    2.64     3.30    4.69
+Model compression at -26 dBm (dB)              0.21   0.24     0.15    0.39     0.21    0.15
+Model cascade IIP3 (dBm)                       -9.83  -10.43   -8.45   -12.44   -9.70   -8.25
 =============================================  =====  =======  ======  =======  ======  ==========
 
 .. end of generated model stages
@@ -221,16 +221,16 @@ circuit with the core extracted, at the same frequencies and level:
 
 .. generated model iip3: scripts/doc_tables.py, do not edit below
 
-==========  =====  ===================  =================  ============================
-corner      model  twotone, LO -10 dBm  twotone, LO 0 dBm  model - twotone (LO -10 dBm)
-==========  =====  ===================  =================  ============================
-tt          -8.63  -9.00                -9.23              +0.36
-ss_cold     -8.97  -9.77                -9.30              +0.80
-ss_hot      -7.86  -8.57                -8.35              +0.71
-ff_cold     -9.82  -9.67                -9.56              -0.15
-ff_hot      -8.69  -8.94                -8.98              +0.25
-ss_bcs_hot  -7.87  -8.05                -8.29              +0.19
-==========  =====  ===================  =================  ============================
+==========  ======  ===================  =================  ============================
+corner      model   twotone, LO -10 dBm  twotone, LO 0 dBm  model - twotone (LO -10 dBm)
+==========  ======  ===================  =================  ============================
+tt          -9.83   -9.55                -9.70              -0.27
+ss_cold     -10.43  -10.10               -10.27             -0.33
+ss_hot      -8.45   -8.65                -8.48              +0.20
+ff_cold     -12.44  -11.65               -11.61             -0.79
+ff_hot      -9.70   -9.42                -9.34              -0.28
+ss_bcs_hot  -8.25   -8.29                -8.35              +0.03
+==========  ======  ===================  =================  ============================
 
 .. end of generated model iip3
 

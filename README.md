@@ -28,20 +28,25 @@ and extracted S11. The last line of a run is its verdict. Only `SIGNOFF PASS` is
 off: every row met at every corner, every planted fault caught, the locked limits
 unchanged. `SIGNOFF OPEN` would mean that everything that fails stands in
 signoff/pending, which is empty now. `signoff run --release` on each configuration at
-commit 07c193c ended with these lines:
+commit b682d73 ended with these lines:
 
 ```
 SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
 SIGNOFF PASS rxfront: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The three checks of rxfront are the lock, the rows at every corner (27 items), and the
-three planted faults of that configuration. The items that are not
+The three checks of rxfront are the lock, the rows at every corner (28 items), and the
+four planted faults of that configuration. The items that are not
 applicable are those of a Liberty view, which this analog front end does not have.
 
 ## Results
 
-From `signoff run signoff/rxfront.toml --release` at commit 07c193c. Every bench
+The table below still holds the figures of the release run at commit 07c193c, on the
+core as first drawn, whose wiring resistance no simulation saw. The release run at
+commit b682d73, on the redrawn core with the wire estimates in, is in *Results over the
+corners* and the datasheet; at its worst corner it reads 16.68 dB of gain and 4.68 dB
+of noise figure (ss_bcs_hot), -10.3 dB of S11 (ss_hot) and -11.66 dBm of IIP3 from the
+twotone bench (ff_cold). From `signoff run signoff/rxfront.toml --release` at commit 07c193c. Every bench
 instantiates the core (LNA, mixer and bias) extracted from its layout, with the limiter,
 IF buffer, test mode and inductors as schematics, which is what the netlist column
 says. The model's figures come from the cascade equations fed by block runs of that
@@ -75,11 +80,12 @@ screen, the follower sinks entered a tenth of their size by the model's IIP3 (-1
 -24.6 dBm), the reserved mode code decoded as the test mode by the logic bench, and the
 crossed quad collectors by LVS of the drawn core.
 
-The drawn core passes `signoff run signoff/core.toml --release` at commit 07c193c (DRC
-clean, LVS match, S11 on the extracted core at every corner). It measures 514 by 307 um.
-`make rules` measures two of the kit's rules on it as margins, and in the CI run at commit
-62f9bfa it read LU.b with 17.9 um to spare and the space beside wide metal with 0.16 um to
-spare. `make wires` solves each wiring path of the core as a resistive mesh on its drawn
+The drawn core passes `signoff run signoff/core.toml --release` at commit b682d73 (DRC
+clean, LVS match, S11 on the extracted core at every corner). It measures 408 by 334 um.
+`make rules` measures two of the kit's rules on it as margins, LU.b from contacted ties
+only, and at commit 4078d9e it read LU.b with 6.07 um to spare and the space beside wide
+metal with 0.175 um to spare. *Wiring of the core* describes the drawing, the wire
+estimates and `make balance`. `make wires` solves each wiring path of the core as a resistive mesh on its drawn
 metal and vias, with the sheet and via resistance of the kit's Magic extraction rules
 (extract style ngspice, typical and the high-end variant hrhc). The high-end figure must
 stay within the path's limit, and the typical figure must equal the path's wire estimate
@@ -111,7 +117,7 @@ command, which is the project's sign-off (see Sign-off above).
 ```
 make help       # every target with a line on what it does
 make typical    # the whole chain at typical: gain (conv), NF (noise), S11 (s11)
-make test       # packages, generated files, pytest, layout, rule margins and wiring resistance, signoff run on every configuration, pending list
+make test       # packages, generated files, pytest, layout, rule margins and wiring resistance, signoff run on every configuration, IF balance, pending list
 ```
 
 `make test` is what CI runs. It prints each bench's run time after the sign-off run.
@@ -130,6 +136,6 @@ datasheet's curves from the sweep records.
 | benches/ | ngspice decks, their post-processing scripts, the noise and model command benches, and the logic bench with its Icarus testbenches in benches/logic/ |
 | src/akebi_rxfront/ | measurement code: FFT gain extraction, noise combination, S-parameters, test-mode prediction, V_CE peaks, the cascade model, the mode table, the logic bench's and the flow's report readers |
 | signoff/ | rxfront.toml and core.toml, the copies of the locked limits, the pending list, and crossings/ for the runs outside CI |
-| scripts/ | the core's drawing script, the layout rule margins, the flow runner, generators of the probe lists, vectors, constants and documents |
-| doc/ | datasheet with the tester procedure, mode logic, design review table, design notes, results over the corners, sweeps and crossings with their records and plots |
+| scripts/ | the core's drawing script, the layout rule margins, the wiring resistance report, the IF balance check, the flow runner, generators of the probe lists, vectors, constants and documents |
+| doc/ | datasheet with the tester procedure, mode logic, wiring of the core, design review table, design notes, results over the corners, sweeps and crossings with their records and plots |
 | tests/ | pytest known-answer tests, their cases, and the planted fault patches |
