@@ -317,9 +317,12 @@ Bias screen (TM=10)
 3. Accept the part when the current is from 242 to 367 uA, the range of
    (I_LNA + I_MIX)/20 over the corners widened by the 10% that the monitor may be off.
 
-A good part reads 297 uA at tt and 269 to 334 uA over the corners, within 4.9% of
-(I_LNA + I_MIX)/20 (tm10 bench). An LNA with no current would read about I_MIX/20,
-near 125 uA, which is an estimate from the bias currents and was not simulated.
+A good part reads 297.7 uA at tt and 269.6 to 334.2 uA over the corners, within
+4.33% of (I_LNA + I_MIX)/20 (tm10 bench, release run at commit b682d73), and row
+tm10_screen holds every corner inside the window. The monitor's emitters sit on Q1's
+own emitter node, so a part with L_e or Q1's emitter path open reads no LNA current:
+with the planted fault lna_emitter_open the pin reads -257 uA at tt, a current out of
+the pin, and the part is rejected.
 
 Return the pins to TM=00 after the test. TM=11 behaves as TM=00 (the tm11 bench
 reads the same conversion gain within 0.001 dB).
