@@ -8,7 +8,7 @@ CORE_GDS := build/core.gds
 DEPS := numpy scipy scikit-rf pytest klayout matplotlib
 
 .PHONY: help all deps netlists layout rules wires balance check-generated pytest signoff test typical pending \
-	constants crossings twotone-slope plots flow sweeps sweep-iip3 sweep-lo sweep-rf sweep-s11 sweep-nf sweep-twotone
+	constants tables crossings twotone-slope plots flow sweeps sweep-iip3 sweep-lo sweep-rf sweep-s11 sweep-nf sweep-twotone
 
 help:
 	@echo "make test           what CI runs: packages, generated files, pytest, signoff on every configuration, pending list"
@@ -22,6 +22,7 @@ help:
 	@echo "make signoff        signoff run on every configuration, then the bench times"
 	@echo "make pending        print signoff/pending"
 	@echo "make constants      re-freeze the test-mode constants from the typical corner"
+	@echo "make tables RUN=..  doc/results.rst, the datasheet's tables and README's results from the last rxfront run, named RUN"
 	@echo "make crossings      each block's shortest bench at the crossings, into doc/crossings.rst (outside CI)"
 	@echo "make twotone-slope  IM3 slope over a 10 dB step at tt and ff_cold (outside CI)"
 	@echo "make sweep-iip3     cascade IIP3 across 2.4 to 2.5 GHz at every corner, into doc/sweeps/ (outside CI)"
@@ -85,23 +86,27 @@ typical: deps layout
 	signoff sim signoff/rxfront.toml noise --corner tt
 	signoff sim signoff/rxfront.toml s11 --corner tt
 
-constants: layout
+constants: deps layout
 	$(PYTHON) scripts/freeze_testmode_constants.py
 
-crossings: layout
+tables:
+	@test -n "$(RUN)" || { echo "make tables: name the run, RUN='signoff run signoff/rxfront.toml --release at commit ...'" >&2; exit 1; }
+	$(PYTHON) scripts/doc_tables.py --run "$(RUN)"
+
+crossings: deps layout
 	$(PYTHON) scripts/run_crossings.py
 
-twotone-slope: layout
+twotone-slope: deps layout
 	$(PYTHON) scripts/twotone_slope.py
 
 SWEEPS := iip3 lo rf s11 nf twotone
 
-$(addprefix sweep-,$(SWEEPS)): sweep-%: layout
+$(addprefix sweep-,$(SWEEPS)): sweep-%: deps layout
 	$(PYTHON) scripts/sweeps.py $*
 
-sweeps: layout
+sweeps: deps layout
 	$(PYTHON) scripts/sweeps.py s11 twotone nf lo rf iip3
 
-plots: layout
+plots: deps layout
 	$(KLAYOUT_PYTHON) scripts/plot_core_layout.py $(CORE_GDS) doc/core_layout.png
 	$(PYTHON) scripts/plot_datasheet.py

@@ -108,6 +108,30 @@ CHARACTERISTICS = [
     ("flow_slack_fast", "Mode logic worst slack, fast Liberty", "1.32 V, -40 C, 5% derate", "routed gates"),
 ]
 
+# README rows: row, figure, bench, what the figure is simulated on
+SUMMARY = [
+    ("gain", "Conversion gain, -46 dBm", "conv", "extracted core"),
+    ("function", "Gain from a supply ramp through the mode logic", "chain", "extracted core"),
+    ("compression", "Compression at -26 dBm", "conv", "extracted core"),
+    ("iip3", "Cascade IIP3", "model", "model of the extracted core"),
+    ("model_gain", "Model gain against the transistors", "model", "model and extracted core"),
+    ("iip3_transistors", "Cascade IIP3, two tones at -40 dBm a tone", "twotone", "extracted core"),
+    ("nf", "DSB noise figure (swept-DC-LO estimate from .noise)", "noise", "extracted core"),
+    ("s11", "S11, worst over 2.4 to 2.5 GHz", "s11", "extracted core"),
+    ("vce", "Largest HBT V_CE, normal mode at -26 dBm", "conv", "extracted core"),
+    ("vce_testmode", "Largest HBT V_CE, TM=01", "testmode", "extracted core"),
+    ("tm_error", "Test-mode prediction error", "testmode", "extracted core"),
+    ("tm10_screen", "TM=10 current at ATEST", "tm10", "extracted core"),
+    ("power", "Supply power, VCC and VDDD", "power", "extracted core"),
+    ("stability", "Least Edwards-Sinsky mu, 0.1 to 20 GHz", "stability", "extracted core"),
+    ("gain_mismatch", "Gain over eight mismatch samples at tt", "conv", "extracted core"),
+    ("q1_r_opt", "LNA optimum source resistance at RFIN", "s11", "extracted core"),
+    ("logic_bench", "Mode logic testbench failures", "logic", "RTL"),
+    ("flow_violations", "Mode logic routing violations", "flow", "routed gates"),
+    ("flow_slack_slow", "Mode logic worst slack, slow Liberty", "flow", "routed gates"),
+    ("flow_slack_fast", "Mode logic worst slack, fast Liberty", "flow", "routed gates"),
+]
+
 MODEL_STAGES = [
     ("lna_gain_db", "LNA gain, source EMF to LNA output (dB)"),
     ("lna_nf_db", "LNA noise figure (dB)"),
@@ -124,19 +148,27 @@ MODEL_STAGES = [
 ]
 
 
+def spec_rows():
+    """Every row by name, from the included limits and the project's own rows."""
+    rows = {}
+    for path in (ROOT / "signoff" / "rxfront.limits.toml", ROOT / "signoff" / "rxfront.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
 def limits():
     """Each row's bounds, from the included limits and the project's own rows."""
     bounds = {}
-    for path in (ROOT / "signoff" / "rxfront.limits.toml", ROOT / "signoff" / "rxfront.toml"):
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            parts = []
-            if "min" in row:
-                parts.append(f">= {row['min']:g}")
-            if "max" in row:
-                parts.append(f"<= {row['max']:g}")
-            if row.get("stretch") and row["name"].startswith("q1_"):
-                parts = ["recorded"]
-            bounds[row["name"]] = ", ".join(parts)
+    for row in spec_rows().values():
+        parts = []
+        if "min" in row:
+            parts.append(f">= {row['min']:g}")
+        if "max" in row:
+            parts.append(f"<= {row['max']:g}")
+        if row.get("stretch") and row["name"].startswith("q1_"):
+            parts = ["recorded"]
+        bounds[row["name"]] = ", ".join(parts)
     return bounds
 
 
@@ -153,6 +185,48 @@ def characteristics(values):
         body.append([parameter, conditions, f"{min(numbers):.4g}", f"{float(typical[0]):.4g}" if typical else "",
                      f"{max(numbers):.4g}", entries[0]["unit"], bounds.get(row, ""), source])
     return table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Simulated on"], body)
+
+
+def bound_words(row):
+    """A row's bounds as signoff words them: 'at least A', 'at most B' or both."""
+    words = []
+    if "min" in row:
+        words.append(f"at least {row['min']:g}")
+    if "max" in row:
+        words.append(f"at most {row['max']:g}")
+    return ", ".join(words)
+
+
+def summary(values, rows):
+    """README's table: typical, and worst over the corners with where it falls."""
+    body = []
+    for name, figure, bench, source in SUMMARY:
+        entries = [value for value in values if value["row"] == name]
+        if not entries or name not in rows:
+            sys.exit(f"error: row {name} has no figure in the run or no limit")
+        row, unit = rows[name], entries[0]["unit"]
+        with_unit = lambda number: f"{number} {unit}".rstrip()
+        typical = [value["value"] for value in entries if value["where"] in ("tt", "tt lo_dbm=-10")]
+        typical = with_unit(f"{float(typical[0]):.4g}") if typical else ""
+        numbers = [float(value["value"]) for value in entries]
+
+        # recorded rows show their span, one-corner rows no worst
+        if row.get("stretch"):
+            worst, limit = with_unit(f"{min(numbers):.4g} to {max(numbers):.4g}"), "recorded"
+        else:
+            bounds = bound_words(row)
+            limit = ", ".join(with_unit(part) for part in bounds.split(", "))
+            stretch = rows.get(f"{name}_stretch")
+            if stretch:
+                limit += f", stretch {with_unit(bound_words(stretch))} at typical"
+            worst = ""
+            if len(entries) > 1:
+                entry = min(entries, key=lambda value: margin(bounds, value["value"]))
+                number, corner = float(entry["value"]), entry["where"].partition(" ")[0]
+                worst = f"{with_unit(f'{number:.4g}')} ({corner})"
+        body.append(f"| {figure} | {bench} | {source} | {typical} | {worst} | {limit} |")
+    header = ["| Figure | Bench | Netlist | Typical | Worst | Limit |", "|---|---|---|---|---|---|"]
+    return "\n".join(header + body) + "\n"
 
 
 def vce_worst(spec, bench, name=lambda device: device):
@@ -211,14 +285,15 @@ def model_tables(spec, values):
     return stage_table, comparison
 
 
-def fill(text, name, content):
+def fill(text, name, content, comment=(".. ", ""), document="doc/datasheet.rst"):
     """Replace the block between the generated markers of name."""
-    begin = f".. generated {name}: scripts/doc_tables.py, do not edit below\n"
-    end = f".. end of generated {name}\n"
+    opening, closing = comment
+    begin = f"{opening}generated {name}: scripts/doc_tables.py, do not edit below{closing}\n"
+    end = f"{opening}end of generated {name}{closing}\n"
     start = text.find(begin)
     stop = text.find(end)
     if start < 0 or stop < start:
-        sys.exit(f"error: doc/datasheet.rst has no generated block {name}")
+        sys.exit(f"error: {document} has no generated block {name}")
     return text[:start + len(begin)] + "\n" + content + "\n" + text[stop:]
 
 
@@ -292,6 +367,11 @@ def main():
 
     (ROOT / "doc" / "results.rst").write_text("\n".join(out))
     datasheet(spec, values, args.run, stage_table, comparison)
+
+    readme = ROOT / "README.md"
+    text = fill(readme.read_text(), "results", f"From {args.run}.\n\n" + summary(values, spec_rows()),
+                comment=("<!-- ", " -->"), document="README.md")
+    readme.write_text(text)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
@@ -11,11 +10,8 @@ TT_LINE = ("tm_factors tt: lo_transition_db=-0.0106, parasitic_db=-0.0025, if_re
 
 
 @pytest.fixture(scope="module")
-def freeze():
-    spec = importlib.util.spec_from_file_location("freeze", ROOT / "scripts" / "freeze_testmode_constants.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def freeze(script):
+    return script("freeze_testmode_constants")
 
 
 def test_freeze_round_trip(freeze, tmp_path):

@@ -1,28 +1,14 @@
-import importlib.util
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+@pytest.fixture(scope="module")
+def sweeps(script):
+    return script("sweeps")
 
 
 @pytest.fixture(scope="module")
-def sweeps():
-    return load("sweeps")
-
-
-@pytest.fixture(scope="module")
-def plots():
-    return load("plot_datasheet")
+def plots(script):
+    return script("plot_datasheet")
 
 
 # signoff's printed lines

@@ -41,39 +41,18 @@ applicable are those of a Liberty view, which this analog front end does not hav
 
 ## Results
 
-The table below still holds the figures of the release run at commit 07c193c, on the
-core as first drawn, whose wiring resistance no simulation saw. The release run at
-commit b682d73, on the redrawn core with the wire estimates in, is in *Results over the
-corners* and the datasheet; at its worst corner it reads 16.68 dB of gain and 4.68 dB
-of noise figure (ss_bcs_hot), -10.3 dB of S11 (ss_hot) and -11.66 dBm of IIP3 from the
-twotone bench (ff_cold). From `signoff run signoff/rxfront.toml --release` at commit 07c193c. Every bench
-instantiates the core (LNA, mixer and bias) extracted from its layout, with the limiter,
-IF buffer, test mode and inductors as schematics, which is what the netlist column
-says. The model's figures come from the cascade equations fed by block runs of that
-netlist. *Results over the corners* has every corner, and the datasheet has the
-minimum, typical and maximum of every row. Typical is tt, 2.5 V, 27 C. Worst is over
-the five corners of the specification and the project's ss_bcs_hot corner (ss devices,
-bcs passives, 85 C, 2.375 V), at both LO levels.
+Every bench instantiates the core (LNA, mixer and bias) extracted from its layout,
+with the wire estimates of *Wiring of the core* in the top level and the limiter, IF
+buffer, test mode and inductors as schematics, which is what the netlist column says.
+The model's figures come from the cascade equations fed by block runs of that netlist.
+*Results over the corners* has every corner, and the datasheet has the minimum,
+typical and maximum of every row, all three from the same run as the table. Typical is
+tt, 2.5 V, 27 C, at LO -10 dBm. Worst is over the five corners of the specification
+and the project's ss_bcs_hot corner (ss devices, bcs passives, 85 C, 2.375 V), at both
+LO levels, and for the mismatch row over eight fixed-seed samples at tt.
 
-| Figure | Bench | Netlist | Typical | Worst | Limit |
-|---|---|---|---|---|---|
-| Conversion gain, -46 dBm | conv | extracted core | 20.1 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
-| Gain from a supply ramp through the mode logic | chain | extracted core | 19.8 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
-| Compression at -26 dBm | conv | extracted core | 0.15 dB | 0.19 dB (ff_cold) | at most 1 dB |
-| Cascade IIP3 | model | model of the extracted core | -8.6 dBm | -9.8 dBm (ff_cold) | at least -15 dBm |
-| Model gain against the transistors | model | model and extracted core | 0.01 dB | 0.02 dB (ss_bcs_hot) | at most 0.8 dB |
-| Cascade IIP3, two tones at -40 dBm a tone | twotone | extracted core | -9.0 dBm | -9.8 dBm (ss_cold) | at least -15 dBm |
-| DSB noise figure (swept-DC-LO estimate from .noise) | noise | extracted core | 3.11 dB | 4.44 dB (ss_bcs_hot) | at most 5.5 dB, stretch 4.0 dB at typical |
-| S11, worst over 2.4 to 2.5 GHz | s11 | extracted core | -18.6 dB | -12.1 dB (ss_hot) | at most -7 dB, stretch -10 dB at typical |
-| Largest HBT V_CE, normal mode at -26 dBm | conv | extracted core | 1.28 V | 1.40 V (ff_hot) | at most 1.5 V |
-| Largest HBT V_CE, TM=01 | testmode | extracted core | 1.32 V | 1.41 V (ff_hot) | at most 1.5 V |
-| Test-mode prediction error | testmode | extracted core | 0.12 dB | 0.36 dB (ss_bcs_hot) | at most 1.0 dB |
-| Supply power, VCC and VDDD | power | extracted core | 38.5 mW | | at most 46 mW at typical |
-| Least Edwards-Sinsky mu, 0.1 to 20 GHz | stability | extracted core | 1.33 | 1.26 (ss_hot) | at least 1 |
-| Gain over eight mismatch samples at tt | conv | extracted core | | 19.8 dB | at least 16 dB |
-| LNA optimum source resistance at RFIN | s11 | extracted core | 57 ohm | 48 to 67 ohm | recorded |
-| Mode logic testbench failures | logic | RTL | 0 | | none |
-| Mode logic routing violations, slack at slow and fast Liberty | flow | routed gates | 0, 0.275 ns, 0.117 ns | | none, at least 0 ns |
+<!-- generated results: scripts/doc_tables.py, do not edit below -->
+<!-- end of generated results -->
 
 The four planted faults are caught: the open transconductor side by the TM=01 DC
 screen, the follower sinks entered a tenth of their size by the model's IIP3 (-16.7 to
