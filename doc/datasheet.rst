@@ -89,7 +89,7 @@ from the routed gates of the stock flow, judged once.
 
 .. generated run: scripts/doc_tables.py, do not edit below
 
-The tables marked as generated come from signoff run signoff/rxfront.toml --release at commit b682d73.
+The tables marked as generated come from signoff run signoff/rxfront.toml --release at commit ce86c34.
 
 .. end of generated run
 
@@ -234,14 +234,14 @@ ss_bcs_hot  -8.25   -8.29                -8.35              +0.03
 
 .. end of generated model iip3
 
-The model reads from 0.2 dB below to 0.8 dB above the whole circuit, and is the
-higher one at five corners of six. The sum of 1/A^2 assumes that the third-order
-products of the two stages add in phase, which is the worst case for them, so the
-difference does not come from the sum. It comes from what the split leaves out. In the
-chain the LNA output carries second-order products as well (the 10 MHz envelope and
-the 4.9 GHz sum), and the mixer's own second-order terms mix them with the tones back
-onto the IM3 frequencies. Each block run sees one stage's nonlinearity only, so these
-cross terms are missing. The block intercepts also depend on the drive and on the
+The model reads from 0.8 dB below the whole circuit (ff_cold) to 0.2 dB above it
+(ss_hot), and is the lower one at four corners of six. The sum of 1/A^2 assumes that
+the third-order products of the two stages add in phase, which is the worst case for
+them and puts the model on the low side. What the split leaves out moves it either
+way. In the chain the LNA output carries second-order products as well (the 10 MHz
+envelope and the 4.9 GHz sum), and the mixer's own second-order terms mix them with
+the tones back onto the IM3 frequencies. Each block run sees one stage's nonlinearity
+only, so these cross terms are missing. The block intercepts also depend on the drive and on the
 envelope, which is why the model bench uses the twotone bench's tones and level
 (*Design notes*, "Model IIP3 optimistic with a wide tone spacing"). The row iip3 is
 judged on the model, and the whole circuit is held to the same -15 dBm by the
@@ -250,15 +250,20 @@ project's row iip3_transistors.
 Test-mode constants
 -------------------
 
-==============================================================  =======  =========
-Constant                                                        Name     Value
-==============================================================  =======  =========
-LO-transition factor                                            k_lo     -0.011 dB
-Parasitic-capacitance factor at the quad                        k_par    -0.013 dB
-IF response at 250 MHz against 10 MHz                           k_if     -0.128 dB
-Input network response at 2.45 GHz against 10 MHz               k_in     +1.031 dB
-TG path from the ATEST source EMF to the mixer input at 10 MHz  k_tg     -0.330 dB
-==============================================================  =======  =========
+.. generated constants: scripts/doc_tables.py, do not edit below
+
+==============================================================  =====  ==========
+Constant                                                        Name   Value
+==============================================================  =====  ==========
+LO-transition factor                                            k_lo   -0.0105 dB
+Parasitic-capacitance factor at the quad                        k_par  -0.0002 dB
+IF response at 250 MHz against 10 MHz                           k_if   -0.1543 dB
+Input network response at 2.45 GHz against 10 MHz               k_in   +1.0255 dB
+TG path from the ATEST source EMF to the mixer input at 10 MHz  k_tg   -0.3303 dB
+G_c - G_s, with 20 log10(2/pi)                                         -2.7316 dB
+==============================================================  =====  ==========
+
+.. end of generated constants
 
 The constants are frozen by ``make constants`` from the tm_factors bench at tt and are
 the same at every corner, as a tester would use them. The LO-transition factor is the
@@ -275,7 +280,7 @@ Production test
 
 The test mode screens the mixer without a gigahertz LO and the LNA by its bias
 current. Both need only DC and a 10 MHz source. The figures quoted for a good part
-come from ``signoff run signoff/rxfront.toml --release`` at commit 07c193c on the
+come from ``signoff run signoff/rxfront.toml --release`` at commit ce86c34 on the
 extracted core.
 
 Mixer gain screen (TM=01)
@@ -287,8 +292,8 @@ Mixer gain screen (TM=01)
 3. Connect ATEST through 50 ohm and a 100 nF DC block to a 10 MHz source of 20 mV
    EMF. Leave RFIN terminated in 50 ohm.
 4. Read the DC difference IFP - IFN. Reject the part above 150 mV. A good part reads
-   under 16 mV (eight mismatch samples at tt). A part whose bypassed transconductor
-   side is open reads 453 to 611 mV over the corners (the planted fault
+   under 31 mV (eight mismatch samples at tt). A part whose bypassed transconductor
+   side is open reads 439 to 598 mV over the corners (the planted fault
    mixer_side_b_open, in the same run) and would otherwise pass the gain screen,
    because L_T shorts the shared emitter node at 10 MHz.
 5. Read the differential 10 MHz tone at IFP - IFN (peak) and take the static gain
@@ -298,15 +303,16 @@ Mixer gain screen (TM=01)
 
    ::
 
-      G_c = G_s + 20 log10(2/pi) + k_lo + k_par + k_if + k_in - k_tg  =  G_s - 2.71 dB
+      G_c = G_s + 20 log10(2/pi) + k_lo + k_par + k_if + k_in - k_tg  =  G_s - 2.73 dB
 
-7. Accept the part when G_c is from 5.9 to 8.9 dB. That is the range of the measured
-   mixer-and-buffer gain over the corners, 6.92 dB (ss_bcs_hot) to 7.95 dB
-   (ss_cold), widened by the 1 dB that the prediction may be off. In terms of the
-   reading, the 10 MHz tone lies between 54 and 77 mV peak for the 20 mV EMF.
+7. Accept the part when G_c is from 5.6 to 8.8 dB. That is the range of the measured
+   mixer-and-buffer gain over the corners, 6.66 dB (ss_bcs_hot) to 7.74 dB
+   (ss_cold), widened by the 1 dB that the prediction may be off and rounded
+   outwards. In terms of the reading, the 10 MHz tone lies between 52 and 75 mV peak
+   for the 20 mV EMF.
 
-At tt a good part reads G_s = 10.45 dB (67 mV peak), which predicts 7.73 dB against
-a measured 7.61 dB. The prediction error is 0.36 dB at worst over the corners
+At tt a good part reads G_s = 10.25 dB (65 mV peak), which predicts 7.51 dB against
+a measured 7.38 dB. The prediction error is 0.35 dB at worst over the corners
 (ss_bcs_hot) and 0.20 dB at worst over eight mismatch samples at tt.
 
 Bias screen (TM=10)
@@ -318,7 +324,7 @@ Bias screen (TM=10)
    (I_LNA + I_MIX)/20 over the corners widened by the 10% that the monitor may be off.
 
 A good part reads 297.7 uA at tt and 269.6 to 334.2 uA over the corners, within
-4.33% of (I_LNA + I_MIX)/20 (tm10 bench, release run at commit b682d73), and row
+4.33% of (I_LNA + I_MIX)/20 (tm10 bench, release run at commit ce86c34), and row
 tm10_screen holds every corner inside the window. The monitor's emitters sit on Q1's
 own emitter node, so a part with L_e or Q1's emitter path open reads no LNA current:
 with the planted fault lna_emitter_open the pin reads -257 uA at tt, a current out of

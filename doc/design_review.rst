@@ -5,13 +5,15 @@ The plan was reviewed before the first cut, by reading and hand calculation
 only. Each finding below has its failing case, severity, the fix now in the
 circuit and the test or run that covers it. The second part holds two cases from
 a later reading of the plan, and the third the findings of the review after the
-first cut. Where a covering run is not done yet, the table says so. "Results"
-names the generated document *Results over the corners*, which holds the figures
-of ``signoff run signoff/rxfront.toml --release`` at commit 07c193c, with the core
-extracted from its layout. The figures of the first two tables come from the first cut's
-run at commit 334b6f9 where they say so, and the conv timing from
-``signoff sim signoff/rxfront.toml conv --corner tt``. "Crossings" names the
-generated document of that name.
+first cut. Where a covering run is not done yet, the table says so. The figures
+quoted in the first three tables come from ``signoff run signoff/rxfront.toml
+--release`` at commit 07c193c, on the core as first drawn, except where a row names
+the first cut's run at commit 334b6f9, and the conv timing from ``signoff sim
+signoff/rxfront.toml conv --corner tt``. "Results" names the generated document
+*Results over the corners*, whose tables now hold the release run at commit ce86c34
+on the redrawn core, so its figures differ from those quoted for the core as first
+drawn. The fourth table, on the redrawn core, names its own runs. "Crossings" names
+the generated document of that name.
 
 Findings of the first review
 ----------------------------
@@ -86,7 +88,7 @@ Cases from the second review
    * - SR-1
      - A part with the bypassed transconductor side open reads a nominal TM=01 static gain, because L_T shorts the shared node at 10 MHz, while its conversion gain is about 15 dB low. TM=10 reads separate monitor devices and passes too.
      - serious
-     - The tester also reads the DC difference between IFP and IFN in TM=01 against 150 mV. A good part stays under 16 mV over eight mismatch samples at tt, and with the bypassed side open (the planted fault, in the run of Results) it reads 453 to 611 mV over the corners. On the first cut's schematic (``signoff run --only faults`` at commit 97da550) these were 27 mV and 306 to 582 mV.
+     - The tester also reads the DC difference between IFP and IFN in TM=01 against 150 mV. A good part stays under 16 mV over eight mismatch samples at tt, and with the bypassed side open (the planted fault) it reads 453 to 611 mV over the corners, both in the release run at commit 07c193c. On the redrawn core (release run at commit ce86c34) these are 30.4 mV and 439 to 598 mV. On the first cut's schematic (``signoff run --only faults`` at commit 97da550) these were 27 mV and 306 to 582 mV.
      - Rows tm01_offset and tm01_offset_mismatch, run. The planted fault mixer_side_b_open (R_E of the bypassed side open) is caught by tm01_offset.
    * - SR-2
      - DRC, LVS and extraction planned for the three leaf cells alone would pass a core whose wiring swaps the LNA and mixer bias lines or breaks a spacing rule between cells.
@@ -99,7 +101,7 @@ Findings after the first cut
 
 The first cut's rows were all met on the schematic. Its review ran a two-tone
 transient and the crossings, and checked the revised plan by hand calculation. Figures below
-are on the extracted core from the run of Results unless they say otherwise.
+are on the extracted core from the release run at commit 07c193c unless they say otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -87,9 +87,9 @@ planted fault tm_decode_reserved_as_test   1 (TM=11 vector)  missed at tt
 =========================================  ================  ===================
 
 Both come from ``signoff sim signoff/rxfront.toml logic --corner tt``, the second in a
-copy of the work tree with the patch applied. The release run
-(``signoff run signoff/rxfront.toml --release`` at commit 07c193c) read no failure and
-caught the fault with one failure at tt.
+copy of the work tree with the patch applied. The release runs
+(``signoff run signoff/rxfront.toml --release`` at commits 07c193c and ce86c34) read
+no failure and caught the fault with one failure at tt.
 
 Gate netlist and the flow
 -------------------------
@@ -132,7 +132,8 @@ flow/tm_decode/constraint.sdc. The SDC times the static pins against a 10 ns vir
 clock with 2 ns input and output delays (0 ns for hold), an sg13g2_buf_4 driver, a
 10 fF load, and derates of 0.95 early and 1.05 late on cells and nets. The printed
 slack of a corner is the smaller of its setup and hold slack. The figures below come
-from the release run at commit 07c193c and match the first run of the flow bench.
+from the release runs at commits 07c193c and ce86c34, which read the same, and match the
+first run of the flow bench.
 
 ======  ==============================  ===========  ==========
 Corner  Liberty                         Setup slack  Hold slack

@@ -8,6 +8,10 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from akebi_rxfront.testmode import load_constants, predict_gain_db  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_bcs_hot"]
 
 
@@ -122,7 +126,7 @@ SUMMARY = [
     ("vce_testmode", "Largest HBT V_CE, TM=01", "testmode", "extracted core"),
     ("tm_error", "Test-mode prediction error", "testmode", "extracted core"),
     ("tm10_screen", "TM=10 current at ATEST", "tm10", "extracted core"),
-    ("power", "Supply power, VCC and VDDD", "power", "extracted core"),
+    ("power", "Supply power at typical, VCC and VDDD", "power", "extracted core"),
     ("stability", "Least Edwards-Sinsky mu, 0.1 to 20 GHz", "stability", "extracted core"),
     ("gain_mismatch", "Gain over eight mismatch samples at tt", "conv", "extracted core"),
     ("q1_r_opt", "LNA optimum source resistance at RFIN", "s11", "extracted core"),
@@ -285,6 +289,24 @@ def model_tables(spec, values):
     return stage_table, comparison
 
 
+# test-mode constants: key, what it is, its name in the tester's equation
+CONSTANTS = [
+    ("lo_transition_db", "LO-transition factor", "k_lo"),
+    ("parasitic_db", "Parasitic-capacitance factor at the quad", "k_par"),
+    ("if_response_db", "IF response at 250 MHz against 10 MHz", "k_if"),
+    ("input_response_db", "Input network response at 2.45 GHz against 10 MHz", "k_in"),
+    ("tg_loss_db", "TG path from the ATEST source EMF to the mixer input at 10 MHz", "k_tg"),
+]
+
+
+def constants_table(path):
+    """The frozen constants as the tester applies them, and G_c - G_s that they add up to."""
+    constants = load_constants(path)
+    body = [[label, name, f"{getattr(constants, key):+.4f} dB"] for key, label, name in CONSTANTS]
+    body.append(["G_c - G_s, with 20 log10(2/pi)", "", f"{predict_gain_db(0.0, constants):+.4f} dB"])
+    return table(["Constant", "Name", "Value"], body)
+
+
 def fill(text, name, content, comment=(".. ", ""), document="doc/datasheet.rst"):
     """Replace the block between the generated markers of name."""
     opening, closing = comment
@@ -305,6 +327,7 @@ def datasheet(spec, values, run, stage_table, comparison):
     text = fill(text, "vce", vce_summary(spec))
     text = fill(text, "model stages", stage_table)
     text = fill(text, "model iip3", comparison)
+    text = fill(text, "constants", constants_table(ROOT / "benches" / "testmode_constants.toml"))
     path.write_text(text)
 
 

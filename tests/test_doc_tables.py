@@ -75,3 +75,16 @@ def test_readme_block_needs_its_markers(doc_tables):
     assert "new" in filled and "old" not in filled and filled.endswith("<!-- end of generated results -->\nb\n")
     with pytest.raises(SystemExit):
         doc_tables.fill("no markers\n", "results", "new\n", comment=("<!-- ", " -->"), document="README.md")
+
+
+def test_constants_add_up_as_the_tester_applies_them(doc_tables, tmp_path):
+    path = tmp_path / "constants.toml"
+    path.write_text("lo_transition_db = -0.1\nparasitic_db = -0.2\nif_response_db = -0.3\n"
+                    "input_response_db = 1.0\ntg_loss_db = -0.5\n")
+    lines = doc_tables.constants_table(path).splitlines()
+    assert lines[3].split()[-3:] == ["k_lo", "-0.1000", "dB"]
+    # 20 log10(2/pi) = -3.9224, then -0.1 - 0.2 - 0.3 + 1.0 + 0.5
+    assert lines[8].split()[-2:] == ["-3.0224", "dB"]
+    path.write_text("lo_transition_db = -0.1\n")
+    with pytest.raises(ValueError):
+        doc_tables.constants_table(path)

@@ -28,7 +28,7 @@ and extracted S11. The last line of a run is its verdict. Only `SIGNOFF PASS` is
 off: every row met at every corner, every planted fault caught, the locked limits
 unchanged. `SIGNOFF OPEN` would mean that everything that fails stands in
 signoff/pending, which is empty now. `signoff run --release` on each configuration at
-commit b682d73 ended with these lines:
+commit ce86c34 ended with these lines:
 
 ```
 SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
@@ -52,14 +52,42 @@ and the project's ss_bcs_hot corner (ss devices, bcs passives, 85 C, 2.375 V), a
 LO levels, and for the mismatch row over eight fixed-seed samples at tt.
 
 <!-- generated results: scripts/doc_tables.py, do not edit below -->
+
+From signoff run signoff/rxfront.toml --release at commit ce86c34.
+
+| Figure | Bench | Netlist | Typical | Worst | Limit |
+|---|---|---|---|---|---|
+| Conversion gain, -46 dBm | conv | extracted core | 19.69 dB | 16.68 dB (ss_bcs_hot) | at least 16 dB |
+| Gain from a supply ramp through the mode logic | chain | extracted core | 19.21 dB | 16.64 dB (ss_bcs_hot) | at least 16 dB |
+| Compression at -26 dBm | conv | extracted core | 0.1874 dB | 0.329 dB (ff_cold) | at most 1 dB |
+| Cascade IIP3 | model | model of the extracted core | -9.827 dBm | -12.44 dBm (ff_cold) | at least -15 dBm |
+| Model gain against the transistors | model | model and extracted core | 0.0106 dB | 0.0163 dB (ss_bcs_hot) | at most 0.8 dB |
+| Cascade IIP3, two tones at -40 dBm a tone | twotone | extracted core | -9.554 dBm | -11.65 dBm (ff_cold) | at least -15 dBm |
+| DSB noise figure (swept-DC-LO estimate from .noise) | noise | extracted core | 3.331 dB | 4.684 dB (ss_bcs_hot) | at most 5.5 dB, stretch at most 4 dB at typical |
+| S11, worst over 2.4 to 2.5 GHz | s11 | extracted core | -13.52 dB | -10.32 dB (ss_hot) | at most -7 dB, stretch at most -10 dB at typical |
+| Largest HBT V_CE, normal mode at -26 dBm | conv | extracted core | 1.26 V | 1.393 V (ff_hot) | at most 1.5 V |
+| Largest HBT V_CE, TM=01 | testmode | extracted core | 1.323 V | 1.406 V (ff_hot) | at most 1.5 V |
+| Test-mode prediction error | testmode | extracted core | 0.131 dB | 0.3503 dB (ss_bcs_hot) | at most 1 dB |
+| TM=10 current at ATEST | tm10 | extracted core | 297.7 uA | 269.6 uA (ss_hot) | at least 242 uA, at most 367 uA |
+| Supply power at typical, VCC and VDDD | power | extracted core | 38.52 mW |  | at most 46 mW |
+| Least Edwards-Sinsky mu, 0.1 to 20 GHz | stability | extracted core | 1.233 | 1.19 (ss_hot) | at least 1 |
+| Gain over eight mismatch samples at tt | conv | extracted core |  | 19.5 dB (tt) | at least 16 dB |
+| LNA optimum source resistance at RFIN | s11 | extracted core | 51.61 ohm | 44.47 to 59.84 ohm | recorded |
+| Mode logic testbench failures | logic | RTL | 0 |  | at most 0 |
+| Mode logic routing violations | flow | routed gates | 0 |  | at most 0 |
+| Mode logic worst slack, slow Liberty | flow | routed gates | 0.2752 ns |  | at least 0 ns |
+| Mode logic worst slack, fast Liberty | flow | routed gates | 0.1167 ns |  | at least 0 ns |
+
 <!-- end of generated results -->
 
-The four planted faults are caught: the open transconductor side by the TM=01 DC
-screen, the follower sinks entered a tenth of their size by the model's IIP3 (-16.7 to
--24.6 dBm), the reserved mode code decoded as the test mode by the logic bench, and the
-crossed quad collectors by LVS of the drawn core.
+The five planted faults are caught in the release runs at commit ce86c34. The open
+transconductor side is caught by the TM=01 DC screen (439 to 598 mV, with 150 mV
+allowed), the open LNA emitter path by the TM=10 monitor (-662 to -163%, with 10%
+allowed), the follower sinks entered at a tenth of their size by the model's IIP3
+(-15.9 to -24.1 dBm), the reserved mode code decoded as the test mode by the logic
+bench (one failure), and the crossed quad collectors by LVS of the drawn core.
 
-The drawn core passes `signoff run signoff/core.toml --release` at commit b682d73 (DRC
+The drawn core passes `signoff run signoff/core.toml --release` at commit ce86c34 (DRC
 clean, LVS match, S11 on the extracted core at every corner). It measures 408 by 334 um.
 `make rules` measures two of the kit's rules on it as margins, LU.b from contacted ties
 only, and at commit 4078d9e it read LU.b with 6.07 um to spare and the space beside wide
