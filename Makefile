@@ -4,6 +4,8 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 CORE_GDS := build/core.gds
+# cores for each signoff sim of the sweeps
+SWEEP_CORES ?= 3
 
 DEPS := numpy scipy scikit-rf pytest klayout matplotlib
 
@@ -31,7 +33,7 @@ help:
 	@echo "make sweep-s11      S11 curve across 2.4 to 2.5 GHz at every corner (outside CI)"
 	@echo "make sweep-nf       DSB noise figure at every corner and both LO levels (outside CI)"
 	@echo "make sweep-twotone  two-tone output and IM3 against tone level at tt (outside CI)"
-	@echo "make sweeps         every sweep above, one after another, then doc/sweeps.rst"
+	@echo "make sweeps         every sweep above, one after another, then doc/sweeps.rst (SWEEP_CORES=N cores a run, 3 unless set)"
 	@echo "make plots          the core's layout picture, and the sweep plots doc/sweep_*.png from doc/sweeps/"
 
 all: netlists
@@ -102,10 +104,10 @@ twotone-slope: deps layout
 SWEEPS := iip3 lo rf s11 nf twotone
 
 $(addprefix sweep-,$(SWEEPS)): sweep-%: deps layout
-	$(PYTHON) scripts/sweeps.py $*
+	$(PYTHON) scripts/sweeps.py -j $(SWEEP_CORES) $*
 
 sweeps: deps layout
-	$(PYTHON) scripts/sweeps.py s11 twotone nf lo rf iip3
+	$(PYTHON) scripts/sweeps.py -j $(SWEEP_CORES) s11 twotone nf lo rf iip3
 
 plots: deps layout
 	$(KLAYOUT_PYTHON) scripts/plot_core_layout.py $(CORE_GDS) doc/core_layout.png
