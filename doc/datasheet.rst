@@ -73,7 +73,7 @@ TM  Mode          LNA                                LO limiter             ATES
 
 A floating TM pin reads 0. The monitor devices conduct in every mode and only their
 collectors are switched (to VDDD outside TM=10), so entering TM=10 moves the LNA
-current by under 0.02%. The decoder, its testbenches and its run through the stock
+current by at most 0.34% (ff_hot, row tm10_bias_shift). The decoder, its testbenches and its run through the stock
 OpenROAD flow are described in *Mode logic*.
 
 Electrical characteristics
@@ -372,7 +372,7 @@ the whole circuit stays between -9.79 dBm (ff_cold, 2.40 GHz) and -8.03 dBm.
 .. image:: sweep_nf.png
    :alt: DSB noise figure by corner
 
-The drawn core, 514 by 307 um:
+The drawn core, 408 by 334 um:
 
 .. image:: core_layout.png
    :alt: Layout of the core
