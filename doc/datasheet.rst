@@ -337,14 +337,15 @@ Curves
 ------
 
 The curves below are drawn by ``make plots`` from the records of the sweeps, which are
-make targets outside CI, run at commit 25dcd69 (the S11 sweep at 538a196, with the
-same benches). *Sweeps* gives each record as a table with the command and commit that
-made it. Every point is a simulation of the whole circuit with the core
-extracted, at the six corners, and every point passed.
+make targets outside CI, run with ``make sweeps`` at commit 72278f1. *Sweeps* gives
+each record as a table with the command and commit that made it. Every point is a
+simulation of the whole circuit with the core extracted from its layout and the wire
+estimates in the top level, at the six corners, and every point passed.
 
-Across the band the conversion gain falls by up to 0.63 dB from 2.4 to 2.5 GHz, to
-16.86 dB at 2.5 GHz at ss_bcs_hot. The LO level moves it by at most 0.013 dB from
--10 to 0 dBm, because the limiter saturates at both ends.
+Across the band the conversion gain falls by up to 0.72 dB from 2.4 to 2.5 GHz, to
+16.40 dB at 2.5 GHz at ss_bcs_hot, the least margin of any gain figure. The LO level
+moves it by at most 0.014 dB from -10 to 0 dBm, because the limiter saturates at both
+ends.
 
 .. image:: sweep_rf.png
    :alt: Conversion gain against RF frequency at every corner
@@ -352,7 +353,7 @@ Across the band the conversion gain falls by up to 0.63 dB from 2.4 to 2.5 GHz, 
 .. image:: sweep_lo.png
    :alt: Conversion gain against LO power at every corner
 
-S11 stays at -12.1 dB or below across the band at every corner, the worst at ss_hot
+S11 stays at -10.3 dB or below across the band at every corner, the worst at ss_hot
 and 2.5 GHz.
 
 .. image:: sweep_s11.png
@@ -361,7 +362,7 @@ and 2.5 GHz.
 The two-tone plot shows the fundamental and IM3 at the IF against the level of each
 tone at tt, with the lines of 1 and 3 dB/dB drawn from the -40 dBm point, where the
 twotone bench measures. Their crossing is the IIP3. Across the band the cascade IIP3 of
-the whole circuit stays between -9.79 dBm (ff_cold, 2.40 GHz) and -8.03 dBm.
+the whole circuit stays between -11.73 dBm (ff_cold, 2.40 GHz) and -8.13 dBm.
 
 .. image:: sweep_twotone.png
    :alt: Two-tone fundamental and IM3 against tone level at tt

@@ -116,7 +116,7 @@ are on the extracted core from the release run at commit 07c193c unless they say
      - Cascade IIP3 of -16.3 dBm at tt and -19.6 dBm at ff_cold on the transistors, against -15 dBm. The 0.8 mA IF followers cost about 6 dB and the transconductor's I_0 R_E fell with rsil at cold.
      - serious
      - Followers at 3 mA a side, and a transconductor bias that makes I_0 track 1/R_E with I_0 R_E of 100 mV at tt (see *Design notes*).
-     - Row iip3_transistors (twotone bench, -40 dBm a tone) at every corner and both LO levels, run: -9.77 dBm at worst (ss_cold). The 3 dB/dB slope check is recorded in *Design notes* (schematic, before extraction) and reads under 3 because of a numerical floor at -50 dBm; on the extracted core ``make sweep-twotone`` reads 3.09 dB/dB from -40 to -30 dBm a tone (*Sweeps*). The model's row iip3 is met at every corner, 0.2 dB below to 0.8 dB above the twotone figure.
+     - Row iip3_transistors (twotone bench, -40 dBm a tone) at every corner and both LO levels, run: -9.77 dBm at worst (ss_cold). The 3 dB/dB slope check is recorded in *Design notes* (schematic, before extraction) and reads under 3 because of a numerical floor at -50 dBm; on the extracted core ``make sweep-twotone`` read 3.09 dB/dB from -40 to -30 dBm a tone at commit 25dcd69, and 3.04 dB/dB on the redrawn core at commit 72278f1 (*Sweeps*). The model's row iip3 is met at every corner, 0.2 dB below to 0.8 dB above the twotone figure.
    * - RV-2
      - The test-mode parasitic factor was a fitted remainder, so the tt prediction error was zero by construction.
      - serious
