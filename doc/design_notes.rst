@@ -404,3 +404,17 @@ end resistance (rzspec/w at w = 2 um) at each segment end, so the extracted R_D 
 bench at tt reads 19.78 dB against 20.06 dB with the first drawing (commit 541f2ad).
 ``signoff run signoff/rxfront.toml --only spec`` at commit 3da6c5a meets every row,
 with the worst gain at 16.80 dB (ss_bcs_hot) against 17.12 dB in the release run.
+
+Tester window left behind by the redraw
+---------------------------------------
+
+The datasheet's TM=01 procedure still gave the figures of the core as first drawn
+after the redraw: G_c = G_s - 2.71 dB, and an accept window of 5.9 to 8.9 dB built
+from a measured mixer-and-buffer gain of 6.92 to 7.95 dB. The test-mode constants
+had been frozen again on the redrawn core, and its measured gain runs from 6.66 dB
+(ss_bcs_hot) to 7.74 dB (ss_cold) in the release run at commit ce86c34, so the
+window no longer sat 1 dB outside the range at each end. The constants table had been
+typed by hand. It is now generated from the constants file by scripts/doc_tables.py,
+together with the sum G_c - G_s (-2.7316 dB), and the window is 5.6 to 8.8 dB (52 to
+75 mV peak for the 20 mV EMF). Every corner's prediction in that run, 6.33 to 7.98 dB,
+lies inside it.
