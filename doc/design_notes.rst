@@ -411,7 +411,7 @@ Tester window left behind by the redraw
 The datasheet's TM=01 procedure still gave the figures of the core as first drawn
 after the redraw: G_c = G_s - 2.71 dB, and an accept window of 5.9 to 8.9 dB built
 from a measured mixer-and-buffer gain of 6.92 to 7.95 dB. The test-mode constants
-had been frozen again on the redrawn core, and its measured gain runs from 6.66 dB
+had been frozen again on the redrawn core, and its measured gain (extracted core) runs from 6.66 dB
 (ss_bcs_hot) to 7.74 dB (ss_cold) in the release run at commit ce86c34, so the
 window no longer sat 1 dB outside the range at each end. The constants table had been
 typed by hand. It is now generated from the constants file by scripts/doc_tables.py,

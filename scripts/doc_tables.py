@@ -161,6 +161,11 @@ def spec_rows():
     return rows
 
 
+def recorded(row):
+    """The LNA's small-signal figures are stretch rows with a bound of zero: a record, not a limit."""
+    return bool(row.get("stretch")) and row["name"].startswith("q1_")
+
+
 def limits():
     """Each row's bounds, from the included limits and the project's own rows."""
     bounds = {}
@@ -170,7 +175,7 @@ def limits():
             parts.append(f">= {row['min']:g}")
         if "max" in row:
             parts.append(f"<= {row['max']:g}")
-        if row.get("stretch") and row["name"].startswith("q1_"):
+        if recorded(row):
             parts = ["recorded"]
         bounds[row["name"]] = ", ".join(parts)
     return bounds
@@ -215,7 +220,7 @@ def summary(values, rows):
         numbers = [float(value["value"]) for value in entries]
 
         # recorded rows show their span, one-corner rows no worst
-        if row.get("stretch"):
+        if recorded(row):
             worst, limit = with_unit(f"{min(numbers):.4g} to {max(numbers):.4g}"), "recorded"
         else:
             bounds = bound_words(row)

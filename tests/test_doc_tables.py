@@ -12,7 +12,7 @@ ROWS = {
     "window": {"name": "window", "min": 242, "max": 367},
     "nf": {"name": "nf", "max": 5.5},
     "nf_stretch": {"name": "nf_stretch", "max": 4, "stretch": True},
-    "r_opt": {"name": "r_opt", "min": 0, "stretch": True},
+    "q1_r_opt": {"name": "q1_r_opt", "min": 0, "stretch": True},
 }
 
 
@@ -52,8 +52,12 @@ def test_window_takes_the_nearer_bound(one_row):
 def test_stretch_and_recorded_rows(one_row):
     nf = [value("nf", "tt lo_dbm=-10", 3.33, "dB"), value("nf", "ss_bcs_hot lo_dbm=0", 4.68, "dB")]
     assert one_row("nf", nf)[5] == "at most 5.5 dB, stretch at most 4 dB at typical"
-    r_opt = [value("r_opt", "tt", 51.6, "ohm"), value("r_opt", "ss_hot", 44.9, "ohm"), value("r_opt", "ff_cold", 59.8, "ohm")]
-    assert one_row("r_opt", r_opt)[3:] == ["51.6 ohm", "44.9 to 59.8 ohm", "recorded"]
+    r_opt = [value("q1_r_opt", "tt", 51.6, "ohm"), value("q1_r_opt", "ss_hot", 44.9, "ohm"),
+             value("q1_r_opt", "ff_cold", 59.8, "ohm")]
+    assert one_row("q1_r_opt", r_opt)[3:] == ["51.6 ohm", "44.9 to 59.8 ohm", "recorded"]
+    # a stretch row with a real bound keeps it
+    stretch = [value("nf_stretch", "tt lo_dbm=-10", 3.33, "dB"), value("nf_stretch", "tt lo_dbm=0", 3.32, "dB")]
+    assert one_row("nf_stretch", stretch)[3:] == ["3.33 dB", "3.33 dB (tt)", "at most 4 dB"]
 
 
 def test_single_corner_row_has_no_worst(one_row):

@@ -98,7 +98,7 @@ metal and vias, with the sheet and via resistance of the kit's Magic extraction 
 stay within the path's limit, and the typical figure must equal the path's wire estimate
 in the top level. The crossings of the specification's ranges, run once
 outside CI, are in *Crossings*. At commit fd1be26 every row was met at every crossing
-on the redrawn core, with the least margins at gain 18.71 dB (ss_bcs_cold), S11
+on the extracted redrawn core, with the least margins at gain 18.71 dB (ss_bcs_cold), S11
 -13.2 dB and mu 1.20 (ff_wcs_hot), noise figure 3.46 dB (ff_hot_lv), and V_CE
 1.400 V, IIP3 -11.53 dBm and test-mode error 0.47 dB (ff_wcs_cold).
 
