@@ -10,7 +10,8 @@ SWEEP_CORES ?= 3
 DEPS := numpy scipy scikit-rf pytest klayout matplotlib
 
 .PHONY: help all deps netlists layout rules wires balance check-generated pytest signoff test typical pending \
-	constants tables crossings twotone-slope plots flow sweeps sweep-iip3 sweep-lo sweep-rf sweep-s11 sweep-nf sweep-twotone
+	constants tables crossings twotone-slope plots flow sweeps sweep-iip3 sweep-lo sweep-rf sweep-s11 sweep-nf sweep-twotone \
+	sweep-blocker sweep-ibias sweep-ibias-tm
 
 help:
 	@echo "make test           what CI runs: packages, generated files, pytest, signoff on every configuration, pending list"
@@ -33,6 +34,9 @@ help:
 	@echo "make sweep-s11      S11 curve across 2.4 to 2.5 GHz at every corner (outside CI)"
 	@echo "make sweep-nf       DSB noise figure at every corner and both LO levels (outside CI)"
 	@echo "make sweep-twotone  two-tone output and IM3 against tone level at tt (outside CI)"
+	@echo "make sweep-blocker  V_CE during and after a CW blocker from -25 to 0 dBm at every corner, the absolute maximum RF input (outside CI)"
+	@echo "make sweep-ibias    conversion gain and V_CE with the bench current at 80 to 120 uA at every corner (outside CI)"
+	@echo "make sweep-ibias-tm TM=01 V_CE and prediction error with the bench current at 80 to 120 uA (outside CI)"
 	@echo "make sweeps         every sweep above, one after another, then doc/sweeps.rst (SWEEP_CORES=N cores a run, 3 unless set)"
 	@echo "make plots          the core's layout picture, and the sweep plots doc/sweep_*.png from doc/sweeps/"
 
@@ -101,13 +105,13 @@ crossings: deps layout
 twotone-slope: deps layout
 	$(PYTHON) scripts/twotone_slope.py
 
-SWEEPS := iip3 lo rf s11 nf twotone
+SWEEPS := iip3 lo rf s11 nf twotone blocker ibias ibias-tm
 
 $(addprefix sweep-,$(SWEEPS)): sweep-%: deps layout
 	$(PYTHON) scripts/sweeps.py -j $(SWEEP_CORES) $*
 
 sweeps: deps layout
-	$(PYTHON) scripts/sweeps.py -j $(SWEEP_CORES) s11 twotone nf lo rf iip3
+	$(PYTHON) scripts/sweeps.py -j $(SWEEP_CORES) s11 twotone nf lo rf iip3 blocker ibias ibias-tm
 
 plots: deps layout
 	$(KLAYOUT_PYTHON) scripts/plot_core_layout.py $(CORE_GDS) doc/core_layout.png

@@ -1,8 +1,9 @@
 * Common test fixture: 50 ohm sources, bench bias current and the IF load
 * Parameters from the deck: lo_dbm, lo_on (0 or 1), t_rf (source start), atest_amp (test tone)
-* and atest_ac (AC magnitude of the test source).
+* and atest_ac (AC magnitude of the test source). ibias_ua is the bench current, 100 uA unless set.
 * The RF source is in rf_source.inc, apart from this file, so that a bench can replace it.
 
+.param ibias_ua = 100
 .param alo = {lo_on*sqrt(8*100*1e-3*10**(lo_dbm/10))}
 
 xdut rfin lop lon ifp ifn ibias atest tm0 tm1 vcc vddd 0 rxfront
@@ -14,7 +15,7 @@ rlop lopsrc lop 50
 rlon lonsrc lon 50
 
 * bench bias current into the reference diode
-ibias 0 ibias 100u
+ibias 0 ibias {ibias_ua*1e-6}
 
 * ATEST through 50 ohm and an external 100 nF DC block
 vat atsrc 0 dc 0 ac {atest_ac} sin(0 {atest_amp} 10meg)

@@ -134,6 +134,17 @@ def plot_nf():
            ROOT / SWEEPS["nf"].plot)
 
 
+def plot_blocker():
+    revision, rows = record("blocker")
+    figure, axes = new_axes()
+    corner_curves(axes, rows, "pblk_dbm", "vce_max_v")
+    axes.axhline(limit("vce", "max"), color="r", linewidth=1, label="limit")
+    axes.set_xlabel("blocker level at RFIN (dBm), 2.45 GHz, 30 ns")
+    axes.set_ylabel("largest V_CE of any HBT (V)")
+    finish(figure, axes, "V_CE during and after a CW blocker, LO -10 dBm", "sweep-blocker", revision, rows,
+           ROOT / SWEEPS["blocker"].plot)
+
+
 def main():
     plots = [
         plot_s11,
@@ -143,6 +154,9 @@ def main():
         plot_iip3,
         plot_twotone,
         plot_nf,
+        plot_blocker,
+        lambda: plot_gain("ibias", "ibias_ua", "bench current IBIAS (uA)",
+                          "Conversion gain against the bench current, 2.45 GHz, -46 dBm, LO -10 dBm"),
     ]
     errors = []
     for plot in plots:

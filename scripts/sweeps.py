@@ -42,7 +42,8 @@ class Run:
 
 
 class Sweep:
-    def __init__(self, name, title, runs, figures, curve=None, curve_column=None):
+    def __init__(self, name, title, runs, figures, curve=None, curve_column=None, plotted=True):
+        self.plotted = plotted
         self.name = name
         self.title = title
         self.runs = runs
@@ -70,6 +71,9 @@ IIP3_MHZ = (2400, 2420, 2450, 2470, 2490)
 RF_MHZ = (2400, 2450, 2500)
 LO_DBM = (-10, -8, -6, -4, -2, 0)
 TONE_DBM = (-50, -45, -40, -35, -30)
+BLOCKER_DBM = (-25, -20, -15, -10, -5, 0)
+IBIAS_UA = (80, 90, 110, 120)
+V_CE_LIMIT = "vce"
 
 SWEEPS = {
     "iip3": Sweep(
@@ -97,6 +101,18 @@ SWEEPS = {
         "twotone", "Two-tone output against input level",
         [Run("twotone", ("tt",), {"ptone": TONE_DBM, "lo_dbm": (-10,)})],
         ("fundamental_dbv", "im3_dbv", "iip3_dbm", "gain_db")),
+    "blocker": Sweep(
+        "blocker", "Blocker level and the absolute maximum RF input",
+        [Run("blocker", CORNERS, {"pblk_dbm": BLOCKER_DBM})],
+        ("vce_max_v", "vce_after_v", "gain_recovery_db")),
+    "ibias": Sweep(
+        "ibias", "Conversion gain against the bench current",
+        [Run("conv", CORNERS, {"ibias_ua": IBIAS_UA, "lo_dbm": (-10,)})],
+        ("gain_db", "compression_db", "vce_max_v")),
+    "ibias-tm": Sweep(
+        "ibias-tm", "Test mode against the bench current",
+        [Run("testmode", CORNERS, {"ibias_ua": IBIAS_UA, "lo_dbm": (-10,)})],
+        ("vce_max_v", "error_db"), plotted=False),
 }
 
 
@@ -349,6 +365,7 @@ def where(row, parameters):
     for name in dict.fromkeys(parameters):
         if row.get(name):
             words.append({"frf_mhz": f"{row[name]} MHz", "lo_dbm": f"LO {row[name]} dBm",
+                          "pblk_dbm": f"blocker {row[name]} dBm", "ibias_ua": f"IBIAS {row[name]} uA",
                           "ptone": f"{row[name]} dBm a tone", "freq_mhz": f"{row[name]} MHz"}[name])
     return ", ".join(words)
 
@@ -445,7 +462,82 @@ def section_twotone(rows):
     return lines
 
 
+def first_crossing(levels, values, bound):
+    """Input level at which a rising figure first reaches bound, by linear interpolation.
+
+    Returns None when no point reaches it. A first point already at or over the bound
+    is an error, because the crossing then lies below the sweep.
+    """
+    points = sorted(zip((float(level) for level in levels), (float(value) for value in values)))
+    if not points:
+        raise ValueError("no points to search")
+    if points[0][1] >= bound:
+        raise ValueError(f"already {points[0][1]:g} at the lowest level {points[0][0]:g}, over {bound:g}")
+    for (low, below), (high, above) in zip(points, points[1:]):
+        if above >= bound:
+            return low + (high - low) * (bound - below) / (above - below)
+    return None
+
+
+def section_blocker(rows):
+    bound = limit(V_CE_LIMIT, "max")
+    header, body = pivot(rows, "vce_max_v", "pblk_dbm", digits=3)
+    lines = ["Largest V_CE of any HBT in V, during and after the blocker, by blocker level in dBm:", "",
+             *rst_table(["corner", *header], body)]
+    header, body = pivot(rows, "gain_recovery_db", "pblk_dbm", digits=3)
+    lines += ["Gain 100 ns after the blocker against its steady value, absolute difference in dB:", "",
+              *rst_table(["corner", *header], body)]
+    crossings = []
+    for corner in CORNERS:
+        part = [row for row in rows if row["corner"] == corner]
+        if not part:
+            continue
+        if any(row["status"] != "ok" for row in part):
+            crossings.append((corner, None, "not found, points failed"))
+            continue
+        try:
+            level = first_crossing([row["pblk_dbm"] for row in part], [row["vce_max_v"] for row in part], bound)
+        except ValueError as error:
+            crossings.append((corner, None, f"below the sweep: {error}"))
+            continue
+        crossings.append((corner, level, "above the sweep" if level is None else f"{level:.1f}"))
+    lines += [f"Blocker level at which the first HBT reaches {bound:g} V, interpolated between points, in dBm:", "",
+              *rst_table(["corner", "level"], [[corner, text] for corner, _, text in crossings])]
+    if crossings and all(level is not None for _, level, _ in crossings):
+        corner, level, _ = min(crossings, key=lambda crossing: crossing[1])
+        lines += [f"The absolute maximum RF input is therefore {level:.1f} dBm, set at {corner}.", ""]
+    else:
+        lines += ["The absolute maximum RF input is not stated from this record, because some corner has no "
+                  "crossing inside the sweep.", ""]
+    return lines
+
+
+def section_ibias(rows):
+    header, body = pivot(rows, "gain_db", "ibias_ua")
+    lines = ["Conversion gain in dB at LO -10 dBm, by bench current in uA:", "", *rst_table(["corner", *header], body)]
+    header, body = pivot(rows, "vce_max_v", "ibias_ua", digits=3)
+    lines += ["Largest V_CE in V, normal mode at -26 dBm, by bench current in uA:", "",
+              *rst_table(["corner", *header], body)]
+    worst, _ = extreme(rows, "gain_db", worst_is_low=True)
+    if worst:
+        lines += [f"Gain is lowest at {where(worst, ['ibias_ua'])} ({number(worst, 'gain_db'):.2f} dB), against "
+                  f"a limit of at least {limit('gain', 'min'):g} dB.", ""]
+    return lines
+
+
+def section_ibias_testmode(rows):
+    header, body = pivot(rows, "vce_max_v", "ibias_ua", digits=3)
+    lines = ["Largest V_CE in V in TM=01, by bench current in uA:", "", *rst_table(["corner", *header], body)]
+    header, body = pivot(rows, "error_db", "ibias_ua", digits=3)
+    lines += ["Test-mode prediction error in dB (constants frozen at 100 uA), by bench current in uA:", "",
+              *rst_table(["corner", *header], body)]
+    return lines
+
+
 SECTIONS = {
+    "blocker": section_blocker,
+    "ibias": section_ibias,
+    "ibias-tm": section_ibias_testmode,
     "iip3": section_iip3,
     "lo": lambda rows: section_gain(rows, "lo_dbm", "LO power in dBm", "the LO range"),
     "rf": lambda rows: section_gain(rows, "frf_mhz", "RF frequency in MHz", "the band"),
@@ -463,6 +555,10 @@ NOTES = {
           "50 MHz grid, so the band is covered at 2.40, 2.45 and 2.50 GHz (IF 200, 250 and 300 MHz).",
     "s11": "The curve is the s11 bench's AC analysis, 21 points from 2.4 to 2.5 GHz with the LO at -10 dBm.",
     "nf": "The figure is the noise bench's swept-DC-LO estimate at 2.45 GHz.",
+    "blocker": "The blocker bench holds a CW tone at 2.45 GHz at the level shown for 30 ns, then returns "
+               "to -46 dBm, with the LO at -10 dBm. V_CE is read over the whole run, during and after the tone.",
+    "ibias": "The conv bench with the bench current at 80, 90, 110 and 120 uA in place of 100 uA.",
+    "ibias-tm": "The testmode bench with the bench current at 80, 90, 110 and 120 uA in place of 100 uA.",
     "twotone": "The twotone bench runs its tones at 2.45 and 2.46 GHz here. The plot extrapolates the fundamental at 1 dB/dB and "
                "IM3 at 3 dB/dB from the -40 dBm point, which is where the IIP3 row is read.",
 }
@@ -492,7 +588,7 @@ def write_report():
         revision, commands, rows = read_record(path)
         lines += [f"Run with ``{sweep.target}`` at commit {revision}, netlist extracted core::", ""]
         lines += [f"    {command}" for command in commands] + [""]
-        lines += [NOTES[name], f"The plot is {sweep.plot}.", ""]
+        lines += [NOTES[name], f"The plot is {sweep.plot}." if sweep.plotted else "", ""]
         lines += SECTIONS[name](rows)
         lines += failures(rows, sweep.parameters)
     REPORT.write_text("\n".join(lines).rstrip() + "\n")

@@ -99,3 +99,18 @@ def test_limits(plots):
         plots.limit("gain", "max")
     with pytest.raises(ValueError):
         plots.limit("no_such_row", "min")
+
+
+def test_first_crossing_by_hand(sweeps):
+    # 1.4 V at -10 dBm and 1.6 V at -5 dBm: 1.5 V is met half way, at -7.5 dBm.
+    assert sweeps.first_crossing([-20, -10, -5, 0], [1.2, 1.4, 1.6, 1.9], 1.5) == pytest.approx(-7.5)
+    # unsorted input and a crossing exactly on a point
+    assert sweeps.first_crossing([0, -10, -20], [1.7, 1.5, 1.2], 1.5) == pytest.approx(-10)
+
+
+def test_first_crossing_none_and_below(sweeps):
+    assert sweeps.first_crossing([-20, -10], [1.1, 1.3], 1.5) is None
+    with pytest.raises(ValueError):
+        sweeps.first_crossing([-20, -10], [1.6, 1.8], 1.5)
+    with pytest.raises(ValueError):
+        sweeps.first_crossing([], [], 1.5)
