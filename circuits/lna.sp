@@ -44,8 +44,8 @@ xq2_4 OUT vb2 mid GND npn13G2 Nx=10
 * load and supply filter
 * R_L is half rsil: its +3100 ppm/K offsets the fall of Q1's g_m with temperature
 * at a fixed bias current, while the rppd half keeps the process spread down.
-xrl vccl rlmid GND rppd w=10u l=2.38u b=0   $ 70 ohm rppd half of R_L
-xrls rlmid OUT GND rsil w=6u l=58.59u b=0   $ 70 ohm rsil half of R_L
+xrl vccl rlmid GND rppd w=10u l=2.62u b=0   $ 77 ohm rppd half of R_L, 154 ohm holds 16 dB at ss_bcs_hot with the bench current 10% low
+xrls rlmid OUT GND rsil w=6u l=64.45u b=0   $ 77 ohm rsil half of R_L
 xrf VCC vccl GND rppd w=20u l=1.27u b=0    $ 20 ohm, with 3 pF a corner near 2.6 GHz
 xcf vccl GND cap_cmim w=45u l=45u          $ 3 pF
 

@@ -24,8 +24,8 @@ xbuf ifip ifin IFP IFN iif VCC GND if_buffer
 * report fails when a value here differs from the drawing.
 rw_lnae lnae_core lnae 0.112                 $ wire estimate: lna_emitter
 rw_lnab lnab_core lnab 0.221                 $ wire estimate: lna_base
-rw_vcc vcc_core VCC 0.361                    $ wire estimate: lna_vcc
-rw_gnd gnd_core GND 0.321                    $ wire estimate: lna_gnd
+rw_vcc vcc_core VCC 0.358                    $ wire estimate: lna_vcc
+rw_gnd gnd_core GND 0.320                    $ wire estimate: lna_gnd
 rw_tail tail_core tail 0.353                 $ wire estimate: mixer_tail
 
 * wire load estimates outside the core

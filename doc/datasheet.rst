@@ -21,7 +21,7 @@ conversion gain from a 10 MHz measurement and reads the bias currents.
 The LNA is an inductively degenerated npn13G2 cascode whose 320 emitters at 3.6 mA
 put the optimum source resistance near 50 ohm at RFIN, so one network gives the noise
 match and the power match. L_b (4.4 nH) and L_e (0.9 nH) are lumped inductors of
-Q = 10 outside the core. R_L is 140 ohm, half rppd and half rsil, so its temperature
+Q = 10 outside the core. R_L is 154 ohm, half rppd and half rsil, so its temperature
 coefficient offsets the fall of Q1's g_m as it warms. Q1's bias mirror and the 1/20
 monitor are Nx=4 units spread through Q1's array with their emitters on Q1's own
 emitter node, so they share L_e and the emitter wiring with Q1. The mixer is a Gilbert cell with

@@ -418,3 +418,86 @@ typed by hand. It is now generated from the constants file by scripts/doc_tables
 together with the sum G_c - G_s (-2.7316 dB), and the window is 5.6 to 8.8 dB (52 to
 75 mV peak for the 20 mV EMF). Every corner's prediction in that run, 6.33 to 7.98 dB,
 lies inside it.
+
+A blocker breaks the 1.5 V rule
+-------------------------------
+The blocker bench (commit 422d2b9, ``signoff sim signoff/rxfront.toml blocker``,
+extracted core) holds a 2.45 GHz tone of -10 dBm at RFIN for 30 ns with the LO at
+-10 dBm and then returns to -46 dBm. The largest V_CE is 1.94 V at tt, 2.03 V at
+ff_cold, 1.98 V at ss_cold, 1.89 V at ff_hot and 1.84 V at ss_hot, on the IF
+followers. The small-signal gain is back within 0.015 dB 100 ns after the tone at
+every corner, so only the V_CE row fails.
+
+Three things add up. The LNA output swings from 1.14 to 2.39 V, so the
+transconductor's driven side is cut off for part of each RF cycle and carries peaks
+of several mA for the rest. Because the tail is L_T to ground rather than a current
+source, the rectified current has no ceiling: at ss_cold the two R_D loads carry
+4.8 mA between them against 2.5 mA at rest, and one IF node falls to 0.94 V, 1.44 V
+below VCC. The follower's V_CE is VCC minus that node, plus its own V_BE, minus the
+feed drop, so it reaches 2 V. Second, when the driven side is cut off, its collector
+floats up to the LO's high level less the V_BE of a quad pair at almost no current,
+while the tail rings 0.2 to 0.3 V below ground at RF. That puts 1.72 V on the
+transconductor at ff_hot, where VCC and the LO common mode are highest. Third, the
+quad device whose collector sits at VCC while its pair carries the peak reaches
+1.52 V at ss_cold and ff_cold. A fix for the followers alone therefore does not
+close the row.
+
+Attempts, each run with ``signoff sim signoff/rxfront.toml blocker --corner
+ff_hot,ff_cold,ss_cold`` on uncommitted changes to commit 422d2b9's circuits:
+
+=========================================================  ==============  ===========================
+Attempt                                                    Largest V_CE    Where
+=========================================================  ==============  ===========================
+Circuit as it stands (extracted core)                      2.026 V         follower, ff_cold
+1. Follower feed 42 to 100 ohm, 200 ohm across L_T          1.815 V         follower, ff_cold; quad
+   (extracted core)                                                         1.60 V, transconductor 1.69 V
+2. Follower feed 78 ohm, diode-connected npn pair across    1.846 V         follower, ff_cold;
+   the IF nodes, 10 kohm from each quad emitter node to                     transconductor 1.73 V at
+   ground (schematic, since the core's drawing was not                      ff_hot
+   changed)
+3. As 2 with the feed at 119 ohm and 100 ohm across L_T     1.731 V         follower, ff_cold;
+   (schematic)                                                              transconductor 1.70 V at
+                                                                            ff_hot
+=========================================================  ==============  ===========================
+
+The feed drop buys less than its own size, because the IF node falls further once
+the tail is damped. The diode pair across the IF nodes only limits the difference,
+and at cold it opens near 0.95 V. The bleed on the quad emitter nodes holds the cut-off
+side's collector down, but the tail's negative swing remains. Every attempt also
+brings the follower's resting V_CE down towards 0.5 V, where the IF swing at -26 dBm
+starts to forward-bias its base-collector junction at ss_bcs_hot.
+
+Closing the row needs a ceiling on the transconductor's total current during a
+blocker (a current-source tail with its own headroom, which the plan traded for L_T)
+or a limit on the LNA's output swing that stays clear of the -26 dBm compression
+point, and both change the drawn core. Row blocker_vce stays on the pending list
+with these attempts, and the circuit is unchanged. The datasheet gives the absolute
+maximum RF input that the blocker sweep measures.
+
+Gain with the bench current 10% low
+-----------------------------------
+The LNA's and the mixer's currents are mirrored from the bench current, so the gain
+follows it: the conv bench reads -1.6 dB to -1.8 dB at 80 uA and +0.9 to +1.3 dB at
+120 uA (commit 422d2b9, ``signoff sim signoff/rxfront.toml conv --at
+ibias_ua=80,90,110,120 --at lo_dbm=-10``). At ss_bcs_hot, where the gain at 100 uA
+has 0.68 dB of margin, 90 uA gives 15.87 dB against 16 dB. At the specification's
+five corners 90 uA gives at least 17.62 dB (ss_hot). Every V_CE stays at or under
+1.499 V from 80 to 120 uA, in normal mode (conv) and in TM=01 (testmode, 1.413 V at
+ff_hot and 80 uA).
+
+Attempts:
+
+1. L_e from 0.9 to 0.8 nH (outside the core): 16.03 dB at ss_bcs_hot and 90 uA, but
+   S11 at ss_hot and 90 uA moves to -8.9 dB and the noise match moves off 50 ohm
+   (R_opt 42 ohm). The gain gained is 0.16 dB, a fifth of what 10% of current costs.
+2. R_L from 140 to 154 ohm, both halves 10% longer, on the schematic: +0.53 dB at
+   ss_bcs_hot and 90 uA, and the twotone bench's IIP3 at ff_cold 0.43 dB lower.
+3. The same R_L drawn: the core passes DRC and LVS (``signoff run signoff/core.toml``),
+   ``make wires`` moves the LNA's supply and ground estimates by 3 and 1 mohm, and the
+   extracted core gives 16.31 dB at ss_bcs_hot and 90 uA (17.11 dB at 100 uA, against
+   16.68 dB before). The twotone bench's IIP3 at ff_cold moves from -11.65 to -11.81 dBm,
+   S11 at ss_hot from -10.32 to -10.37 dB, and the least mu at ff_cold, ss_hot,
+   ss_bcs_hot and ff_hot is 1.17 (ss_hot).
+
+R_L is now 154 ohm. The figures of the third attempt are single ``signoff sim`` runs on
+the uncommitted change; the rows' own figures are those of the CI run that follows it.

@@ -71,8 +71,8 @@ lna_cascode         Q1 collectors to the cascode emitters                   0.41
 lna_out             cascode collectors to R_L                               0.336     0.564     1.0
 lna_load            between the two halves of R_L                           0.004     0.005     1.0
 lna_filter          R_L to the supply filter resistor                       0.004     0.005     1.0
-lna_vcc             supply filter resistor to the VCC pin                   0.361     0.608     1.0
-lna_gnd             bypass capacitors to the GND pin                        0.321     0.439     1.0
+lna_vcc             supply filter resistor to the VCC pin                   0.358     0.604     1.0
+lna_gnd             bypass capacitors to the GND pin                        0.320     0.438     1.0
 mixer_emitter_a/b   transconductor emitters to R_E                          0.298     0.414     1.0
 mixer_tail          R_E to the TAIL pin                                     0.353     0.571     1.0
 mixer_collector_a   transconductor collector to its two quad emitters       0.159     0.235     1.0
@@ -92,7 +92,7 @@ pin carries the LNA's path, which has the larger current; the mixer's supply pat
 checked against its limit but not simulated. The paths inside the core that end at no
 pin (cascode, load, mixer emitters, collectors and loads) are likewise checked and
 not simulated. Each of them is under 0.6 ohm at typical, against 80 ohm of R_E,
-140 ohm of R_L and 400 ohm of R_D in series with them.
+154 ohm of R_L and 400 ohm of R_D in series with them.
 
 Substrate ties and matching
 ---------------------------
