@@ -60,7 +60,7 @@ cuts, straps in parallel, a chain through every level and unequal branches, and
 tests that a missing layer, an open path, a garbled path file and a wrong estimate
 fail.
 
-Figures from ``make wires`` at commit 4078d9e:
+Figures from ``make wires`` at commit f105bff (every path as at 4078d9e but the LNA's supply and ground, which moved with the longer R_L):
 
 ==================  ======================================================  ========  ========  =====
 Path                From, to                                                Typical   High-end  Limit
