@@ -24,6 +24,38 @@ def test_two_stage_cascade_by_hand():
     assert chain.nf_db == pytest.approx(2.0412, abs=1e-4)
 
 
+def test_divider_by_hand():
+    # 2 V open circuit from 50 ohm into 150 ohm: 2 x 150/200 = 1.5 V
+    assert model.loaded_voltage(2, 50, 150) == pytest.approx(1.5, rel=1e-12)
+    # 1 V from 100 ohm into -100j ohm: -100j/(100 - 100j) = 0.5 - 0.5j
+    assert model.loaded_voltage(1, 100, -100j) == pytest.approx(0.5 - 0.5j, rel=1e-12)
+
+
+def test_divider_unequal_impedances_both_orders():
+    # 50 ohm into 200 ohm keeps 0.8 of the voltage, 200 ohm into 50 ohm 0.2
+    assert model.loaded_voltage(1, 50, 200) == pytest.approx(0.8, rel=1e-12)
+    assert model.loaded_voltage(1, 200, 50) == pytest.approx(0.2, rel=1e-12)
+    # 30 + 40j into 100: 100 (130 - 40j)/18500 = 0.702703 - 0.216216j
+    # 100 into 30 + 40j: (30 + 40j)(130 - 40j)/18500 = 0.297297 + 0.216216j
+    assert model.loaded_voltage(1, 30 + 40j, 100) == pytest.approx(0.702703 - 0.216216j, abs=1e-6)
+    assert model.loaded_voltage(1, 100, 30 + 40j) == pytest.approx(0.297297 + 0.216216j, abs=1e-6)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), float("inf"), complex(float("nan"), 0), complex(1, float("inf")),
+                                 "50", True])
+@pytest.mark.parametrize("which", ["z_out", "z_in"])
+def test_divider_rejects_missing_or_non_finite_impedance(which, bad):
+    impedances = {"z_out": 50, "z_in": 150}
+    impedances[which] = bad
+    with pytest.raises(ValueError, match=which):
+        model.loaded_voltage(1, **impedances)
+
+
+def test_divider_rejects_series_resonance():
+    with pytest.raises(ValueError, match="resonance"):
+        model.loaded_voltage(1, 50j, -50j)
+
+
 def test_emf_and_power():
     assert model.dbm_to_emf(0) == pytest.approx(0.632456, rel=1e-6)
     assert model.emf_to_dbm(0.632456) == pytest.approx(0.0, abs=1e-5)

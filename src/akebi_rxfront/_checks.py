@@ -15,6 +15,18 @@ def finite_scalar(value, name):
     return number
 
 
+def finite_complex(value, name):
+    if value is None or isinstance(value, (bool, str, bytes)):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    try:
+        number = complex(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {number}")
+    return number
+
+
 def finite_array(value, name, dtype=float, ndim=None, allow_empty=False):
     try:
         array = np.asarray(value, dtype=dtype)

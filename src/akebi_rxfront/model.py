@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ._checks import finite_scalar
+from ._checks import finite_complex, finite_scalar
 from .gain import rf_source_peak_v
 from .noise import friis
 
@@ -46,6 +46,16 @@ class Stage:
 def cascade_gain(gains):
     """A = A_1 A_2 ... A_n"""
     return float(np.prod([finite_scalar(gain, "gain") for gain in gains]))
+
+
+def loaded_voltage(v_open, z_out, z_in):
+    """V = V_oc Z_in / (Z_in + Z_out), the open-circuit voltage of a source across the load it drives"""
+    v_open = finite_complex(v_open, "v_open")
+    z_out = finite_complex(z_out, "z_out")
+    z_in = finite_complex(z_in, "z_in")
+    if z_in + z_out == 0:
+        raise ValueError(f"z_in {z_in} and z_out {z_out} are in series resonance")
+    return v_open * z_in / (z_in + z_out)
 
 
 def cascade_iip3_v(gains, iip3s):
