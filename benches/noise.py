@@ -118,12 +118,16 @@ print zout_re zout_im > lna_zout.txt
 
 
 def mixer_tran_deck(lo_dbm, path=None, t_stop=T_STOP, output="mix_tran.txt",
-                    title="noise: conversion gain from the LNA output to the IF, and the LO at the quad bases"):
+                    title="noise: conversion gain from the LNA output to the IF, and the LO at the quad bases",
+                    more_vectors=()):
     """A transient of the chain with the LO running, its operating point printed first.
 
-    path replaces the RF source and signal path of the noise runs.
+    path replaces the RF source and signal path of the noise runs, and more_vectors
+    adds (name, expression) pairs to the written table.
     """
     alo = np.sqrt(8 * 100 * 1e-3 * 10 ** (lo_dbm / 10))
+    lets = "".join(f"let {name} = {expression}\n" for name, expression in more_vectors)
+    names = "".join(f" {name}" for name, _ in more_vectors)
     return f"""{title}
 {header()}
 {SUPPLIES}
@@ -151,7 +155,7 @@ let vif = v(ifp) - v(ifn)
 let vlo = v(lodp) - v(lodn)
 let vcm = (v(lodp) + v(lodn)) / 2
 let vlna = v(lnaout)
-wrdata {output} vif vlo vcm vlna
+{lets}wrdata {output} vif vlo vcm vlna{names}
 .endc
 .end
 """
@@ -353,10 +357,11 @@ def lna_stage(run, kelvin, deck=None, outputs=()):
     return f_lna, z_out, available, devices
 
 
-def mixer_noise(run, tran, window):
+def mixer_noise(run, tran, window, skip=()):
     """Mixer and buffer output noise at the IF, weighted over static LO states that follow
     the LO of a transient made by mixer_tran_deck.
 
+    Nodes of that transient that the static-LO decks lack are named in skip.
     Returns the weighted PSD, each device's weighted PSD, the LO peak and its common mode.
     """
     inside = (tran["time"] >= window[0]) & (tran["time"] < window[1])
@@ -368,7 +373,7 @@ def mixer_noise(run, tran, window):
     # go NaN), so every state starts from the balanced operating point as a nodeset.
     # The balanced state itself stalled at ff, 2.375 V and 85 C (an HBT's thermal node
     # went NaN), so it starts from the transient deck's operating point.
-    sources = ("lopsrc", "lonsrc")
+    sources = ("lopsrc", "lonsrc", *skip)
     balanced = static_lo_deck(common_mode, "op\nprint all > mix_op.txt\n", nodeset(run / "tran_op.txt", sources))
     simulate(run, "mix_op", balanced, ["mix_op.txt"])
     start = nodeset(run / "mix_op.txt")
