@@ -234,7 +234,8 @@ def main():
     lna_available = noise.available_gain(v_open, z_out, 1, R_SOURCE)
 
     # mixer side with the LO running, driven as the chain drives it: the LNA's open-circuit
-    # voltage at -46 dBm behind Z_out and the coupling capacitor
+    # voltage at -46 dBm behind Z_out and the coupling capacitor. The mixer's intercept
+    # depends on its drive: from tone currents it read 1.6 dB lower at tt.
     z_source = z_out + z_coupling
     bench.simulate(run, "mix_probe",
                    mixer_probe_deck([F_RF], abs(v_open) * model.dbm_to_emf(P_CHAIN), z_source, PROBE_STOP,
