@@ -171,28 +171,40 @@ Cascade model
 
 The model treats the front end as two stages split at the LNA output node: the LNA,
 from the source EMF to that node, and the mixer with its IF buffer, from that node
-to the IF load. With A the voltage gain of a stage, F its noise factor, G_A its
-available power gain and A_IP3 the amplitude of each of two tones at its input at the
-third-order intercept, the model is
+to the IF load. The interstage is composed rather than read: the LNA is measured as an
+open-circuit voltage V_oc behind its output impedance Z_out, the mixer side as its
+input impedance Z_in at that node (the coupling capacitor in series with the mixer's
+input, with the LO running), and the voltage that the mixer sees is the divider of the
+two. With A the voltage gain of a stage, F its noise factor, G_A its available power
+gain and A_IP3 the amplitude of each of two tones at its input at the third-order
+intercept, the model is
 
 ::
 
+   A_LNA = |V_oc Z_in / (Z_in + Z_out)|                         (per volt of source EMF)
    A     = A_LNA A_MIX
    F     = F_LNA + (F_MIX - 1) / G_A,LNA                        (DSB)
    1/A_IP3^2 = 1/A_IP3,LNA^2 + A_LNA^2 / A_IP3,MIX^2            (referred to the source EMF)
    IIP3  = A_IP3^2 / (8 R_S)                                    (available power, R_S = 50 ohm)
    dG(P) = -20 log10(1 - P / IIP3)                              (compression of a third-order cascade)
 
-The model bench takes every stage figure from its own runs at the corner. The LNA's
-gain and noise come from an AC and a .noise run with the mixer on its output, and its
-intercept from a two-tone transient at RFIN with the LO pins quiet. The mixer and
-buffer are driven by two tone currents into the LNA output node while the LNA stays
-biased with its source quiet, so the tones see the LNA's own output impedance and the
-LO runs at -10 dBm. The mixer's noise is the swept-DC-LO estimate of the noise bench,
-with the LNA's output resistance as its source. The tones are at 2.45 and 2.46 GHz,
--40 dBm a tone at RFIN or the level that the LNA delivers for it. A chain transient
-at -46 dBm then gives the transistors' conversion gain, against which the model's gain
-is held within 0.8 dB (row model_gain). The code is src/akebi_rxfront/model.py and
+The model bench takes every stage figure from its own runs at the corner. The chain is
+split at LNAOUT in the bench's decks, with the far side of the coupling capacitor
+following its near side so that the capacitor carries no current. An AC and a .noise
+run give the LNA's V_oc, Z_out and noise with its output open, and a second AC run the
+coupling capacitor's impedance. The mixer side is then driven, with the LO at -10 dBm,
+from a source of the LNA's own Z_out and the coupling capacitor at the level that the
+chain delivers at -46 dBm. That transient gives the mixer's input impedance and its
+gain to the IF, and a two-tone transient from the same source its intercept. The LNA's
+intercept comes from a two-tone transient at RFIN with the LO pins quiet, and the
+mixer's noise is the swept-DC-LO estimate of the noise bench with Re(Z_out) as its
+source. The tones are at 2.45 and 2.46 GHz, -40 dBm a tone at RFIN or the level that
+the LNA delivers for it. A chain transient at -46 dBm then gives the transistors'
+conversion gain, against which the composed gain is held within 0.8 dB (row
+model_gain). A slip that changes either side's impedance moves the two apart: with the
+coupling capacitor planted at a tenth of its side (fault interstage_coupling_tenth) the
+chain's gain falls to 7.0 dB at tt, so row gain catches it, and the composed model
+follows the transistors within 0.002 dB. The code is src/akebi_rxfront/model.py and
 benches/model.py.
 
 .. generated model stages: scripts/doc_tables.py, do not edit below
