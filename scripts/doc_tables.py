@@ -137,10 +137,14 @@ SUMMARY = [
 ]
 
 MODEL_STAGES = [
-    ("lna_gain_db", "LNA gain, source EMF to LNA output (dB)"),
+    ("lna_open_gain_db", "LNA open-circuit gain, source EMF to LNA output (dB)"),
+    ("lna_zout_re_ohm", "LNA output impedance Z_out, real part (ohm)"),
+    ("lna_zout_im_ohm", "LNA output impedance Z_out, imaginary part (ohm)"),
+    ("mix_zin_re_ohm", "Mixer side input impedance Z_in, real part (ohm)"),
+    ("mix_zin_im_ohm", "Mixer side input impedance Z_in, imaginary part (ohm)"),
+    ("lna_gain_db", "LNA gain into Z_in, composed (dB)"),
     ("lna_nf_db", "LNA noise figure (dB)"),
     ("lna_iip3_dbm", "LNA IIP3 (dBm)"),
-    ("lna_zout_re_ohm", "LNA output resistance (ohm)"),
     ("mix_gain_db", "Mixer and buffer gain, LNA output to IF (dB)"),
     ("mix_nf_db", "Mixer and buffer DSB noise figure (dB)"),
     ("mix_iip3_input_dbm", "Mixer and buffer IIP3, referred to RFIN (dBm)"),
