@@ -97,10 +97,12 @@ metal and vias, with the sheet and via resistance of the kit's Magic extraction 
 (extract style ngspice, typical and the high-end variant hrhc). The high-end figure must
 stay within the path's limit, and the typical figure must equal the path's wire estimate
 in the top level. The crossings of the specification's ranges, run once
-outside CI, are in *Crossings*. At commit fd1be26 every row was met at every crossing
-on the extracted redrawn core, with the least margins at gain 18.71 dB (ss_bcs_cold), S11
--13.2 dB and mu 1.20 (ff_wcs_hot), noise figure 3.46 dB (ff_hot_lv), and V_CE
-1.400 V, IIP3 -11.53 dBm and test-mode error 0.47 dB (ff_wcs_cold).
+outside CI, are in *Crossings*. At commit e885af2 (R_L 154 ohm) every row was met at every crossing
+on the extracted redrawn core, with the least margins at gain 19.18 dB (ss_bcs_cold), S11
+-13.3 dB and mu 1.18 (ff_wcs_hot), noise figure 3.32 dB (ff_hot_lv), and V_CE
+1.417 V, IIP3 -11.78 dBm and test-mode error 0.46 dB (ff_wcs_cold). With the bench
+current 10% off, the least gain is 18.55 dB (ss_bcs_cold) and the largest V_CE 1.464 V
+(ff_wcs_cold).
 
 ![Drawn core](doc/core_layout.png)
 
