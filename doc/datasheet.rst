@@ -349,13 +349,14 @@ Curves
 ------
 
 The curves below are drawn by ``make plots`` from the records of the sweeps, which are
-make targets outside CI, run with ``make sweeps`` at commit 72278f1. *Sweeps* gives
+make targets outside CI, run at commit 62e3073 (R_L 154 ohm), apart from the blocker sweep at 6bd442b and the
+bench-current sweeps at 27afdcb, whose circuits are the same. *Sweeps* gives
 each record as a table with the command and commit that made it. Every point is a
 simulation of the whole circuit with the core extracted from its layout and the wire
-estimates in the top level, at the six corners, and every point passed.
+estimates in the top level, at the six corners, and every point ran.
 
-Across the band the conversion gain falls by up to 0.72 dB from 2.4 to 2.5 GHz, to
-16.40 dB at 2.5 GHz at ss_bcs_hot, the least margin of any gain figure. The LO level
+Across the band the conversion gain falls by up to 0.73 dB from 2.4 to 2.5 GHz, to
+16.82 dB at 2.5 GHz at ss_bcs_hot, the least margin of any gain figure. The LO level
 moves it by at most 0.014 dB from -10 to 0 dBm, because the limiter saturates at both
 ends.
 
@@ -365,7 +366,7 @@ ends.
 .. image:: sweep_lo.png
    :alt: Conversion gain against LO power at every corner
 
-S11 stays at -10.3 dB or below across the band at every corner, the worst at ss_hot
+S11 stays at -10.4 dB or below across the band at every corner, the worst at ss_hot
 and 2.5 GHz.
 
 .. image:: sweep_s11.png
@@ -374,7 +375,7 @@ and 2.5 GHz.
 The two-tone plot shows the fundamental and IM3 at the IF against the level of each
 tone at tt, with the lines of 1 and 3 dB/dB drawn from the -40 dBm point, where the
 twotone bench measures. Their crossing is the IIP3. Across the band the cascade IIP3 of
-the whole circuit stays between -11.73 dBm (ff_cold, 2.40 GHz) and -8.13 dBm.
+the whole circuit stays between -12.01 dBm (ff_cold, 2.42 GHz) and -8.46 dBm.
 
 .. image:: sweep_twotone.png
    :alt: Two-tone fundamental and IM3 against tone level at tt
@@ -384,6 +385,23 @@ the whole circuit stays between -11.73 dBm (ff_cold, 2.40 GHz) and -8.13 dBm.
 
 .. image:: sweep_nf.png
    :alt: DSB noise figure by corner
+
+The gain follows the bench current, because every block's current is mirrored from it:
+from 80 to 120 uA it moves by about 2.5 to 3 dB at each corner, and at 90 uA it is
+16.31 dB at ss_bcs_hot. The TM=01 prediction error stays within 0.37 dB from 80 to
+120 uA with the constants frozen at 100 uA.
+
+.. image:: sweep_ibias.png
+   :alt: Conversion gain against the bench current at every corner
+
+A CW blocker at RFIN raises the largest V_CE of the part with its level. The first HBT
+reaches 1.5 V at -21.9 dBm (ff_hot), which is the absolute maximum RF input below. At
+-10 dBm the IF followers reach 1.84 to 2.03 V and the transconductor 1.72 V (ff_hot).
+The small-signal gain is back within 0.07 dB 100 ns after a 30 ns blocker at every
+level and corner, up to 0 dBm.
+
+.. image:: sweep_blocker.png
+   :alt: Largest V_CE against blocker level at every corner
 
 The drawn core, 408 by 334 um:
 
