@@ -387,7 +387,7 @@ the whole circuit stays between -12.01 dBm (ff_cold, 2.42 GHz) and -8.46 dBm.
    :alt: DSB noise figure by corner
 
 The gain follows the bench current, because every block's current is mirrored from it:
-from 80 to 120 uA it moves by about 2.5 to 3 dB at each corner, and at 90 uA it is
+from 80 to 120 uA it moves by 2.3 to 3.0 dB at each corner, and at 90 uA it is
 16.31 dB at ss_bcs_hot. The TM=01 prediction error stays within 0.37 dB from 80 to
 120 uA with the constants frozen at 100 uA.
 
