@@ -18,6 +18,13 @@ XNTS2 TSP TESTB GND GND sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68
 XPTS1 TSN TSP VCC VCC sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak and long so the pull-downs always win
 XPTS2 TSP TSN VCC VCC sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ matches XPTS1 for a symmetric latch
 
+* TEST shifter rest state
+* Without VDDD neither input pull-down conducts and the bare latch came up with
+* both sides high (TG PMOS on). The diode pulls TSP down first, and the keeper
+* then holds it at ground, so the part rests in normal mode.
+XNTB TSP TSP GND GND sg13_hv_nmos w=0.3u l=40u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, so it costs 1 to 2 uA only while TSP is high; its gate cap holds TSP down on a fast ramp
+XNTK TSP TSN GND GND sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off once XNTS1 pulls TSN low, so it never fights the latch
+
 * TSTH and TSTL buffers
 XNTH TSTH TSN GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ near minimum because the load is static
 XPTH TSTH TSN VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for mobility
@@ -29,6 +36,10 @@ XNMS1 MSN MON GND GND sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u 
 XNMS2 MSP MONB GND GND sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sized like the TEST shifter
 XPMS1 MSN MSP VCC VCC sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sized like the TEST shifter
 XPMS2 MSP MSN VCC VCC sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sized like the TEST shifter
+
+* MON shifter rest state, as the TEST shifter's
+XNMB MSP MSP GND GND sg13_hv_nmos w=0.3u l=40u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XNTB
+XNMK MSP MSN GND GND sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XNTK
 
 * Monitor switch gate drivers
 XNMH MONH MSN GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ near minimum because the load is static
