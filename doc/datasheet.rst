@@ -59,6 +59,32 @@ VDDD       supply     1.2 V for the mode logic (1.08 to 1.32 V)
 GND        ground     ground and substrate
 =========  =========  ==========================================================================
 
+Absolute maximum ratings
+------------------------
+
+Beyond these the specification's rule that no HBT sees more than 1.5 V from collector
+to emitter no longer holds, or no run covers the part.
+
+==============================  ==================  ================================================
+Item                            Rating              Basis
+==============================  ==================  ================================================
+RF input at RFIN, CW            -21.9 dBm           first HBT at 1.5 V, ff_hot (blocker sweep)
+VCC                             2.625 V             highest supply simulated
+VDDD                            1.32 V              highest supply simulated
+IBIAS                           90 to 110 uA        rows ibias_vce and ibias_gain; 1.505 V at 80 uA
+Supply order                    either              sequence bench, both orders, every corner
+==============================  ==================  ================================================
+
+The RF rating lies below the 802.11g maximum input of -20 dBm and far below the
+802.11b maximum of -10 dBm, at which the IF followers reach 1.84 to 2.03 V and the
+transconductor 1.72 V. The small-signal gain recovers within 0.07 dB 100 ns after
+such a blocker, so the part keeps working, but its HBTs are outside the 1.5 V rule
+while the blocker lasts. The row blocker_vce stays open for this (*Design notes*, "A
+blocker breaks the 1.5 V rule"). With VDDD absent the level shifters rest in normal
+mode, so the supplies may come up in either order. With the bench current at 80 uA
+one HBT reaches 1.505 V at ff_hot, so the bench current must stay within 10% of
+100 uA, where every HBT is at or under 1.5 V.
+
 Operating modes
 ---------------
 

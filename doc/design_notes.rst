@@ -501,3 +501,15 @@ Attempts:
 
 R_L is now 154 ohm. The figures of the third attempt are single ``signoff sim`` runs on
 the uncommitted change; the rows' own figures are those of the CI run that follows it.
+
+Model gain true by construction
+-------------------------------
+The model bench read the LNA's gain and the mixer's gain at the same loaded node, so
+their product was the chain's gain and row model_gain could not fail (0.0014 to
+0.0152 dB at every corner). Its "LNA output impedance" was the node's impedance with
+the mixer on it. The bench now splits the chain at LNAOUT and composes the interstage
+from the LNA's open-circuit voltage and Z_out and the mixer side's input impedance
+with the LO running (*akebi-rxfront datasheet*, "Cascade model"). The mixer's intercept
+depends on how it is driven: tone currents into the node read 1.6 dB lower at tt than
+the LNA's own source impedance, which is what the chain presents, so the bench drives
+the mixer from that impedance.

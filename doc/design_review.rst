@@ -196,3 +196,41 @@ same commit (see *Wiring of the core*).
      - serious
      - The monitor is four Nx=4 units with their emitters on Q1's emitter node, fed from IBL through 100 kohm like the mirror. The tm10 bench reads the LNA current across L_e's own series resistance. A row holds the reading inside the tester's accept window.
      - Rows tm10_monitor (-4.33% at worst, ff_hot), tm10_screen (269.6 to 334.2 uA against 242 to 367 uA) and tm10_bias_shift, run. The planted fault lna_emitter_open, which opens L_e's emitter node, is caught by tm10_monitor.
+
+Findings on states outside ordinary operation
+---------------------------------------------
+
+A review ran the extracted core outside the benches' conditions: a CW blocker, mode
+changes at run time, either supply order and the bench current off its 100 uA. The
+figures of the fixes come from the runs named in each row and from CI's ``signoff run
+signoff/rxfront.toml`` on the commit that holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-14
+     - The LNA gain and the mixer gain were both read at the same loaded node, so their product equalled the chain and row model_gain read 0.0014 to 0.0152 dB whatever the circuit did.
+     - serious for that row
+     - The model bench splits the chain at LNAOUT and measures the LNA's open-circuit voltage and Z_out, the coupling capacitor, and the mixer's input impedance and gain with the LO running, driven from the LNA's own source impedance. The model composes V_oc Z_in/(Z_in + Z_out). The old bench's Z_out was the node impedance with the mixer on it (97.6-62.1j ohm at tt, against 112.8-55.9j ohm for the LNA alone).
+     - Row model_gain, run: 0.019 to 0.025 dB at tt, ff_cold and ss_hot (``signoff sim`` of the model bench at merge 27afdcb, R_L 140 ohm). Known-answer tests of the divider. Planted fault interstage_coupling_tenth (the coupling capacitor at a tenth of its side): row gain reads 7.0 dB at tt and 7.35 dB at ff_cold, so gain catches it; model_gain reads 0.002 dB, because the composed model follows the slip; iip3 improves. At a tenth of its area the slip left 17.21 dB at tt and 16.06 dB at ss_hot, too close to plant.
+   * - RV-15
+     - A CW blocker of -10 dBm took the IF followers to 1.94 V at tt.
+     - serious
+     - Not fixed. A -10 dBm blocker takes the followers to 1.84 to 2.03 V and the transconductor to 1.72 V (ff_hot), because the L_T tail puts no ceiling on the transconductor's rectified current and the cut-off side's collector floats up to the LO's high level. Three attempts (follower feed drop, tail damping, an IF clamp and quad bleed) reached 1.73 V at best. The absolute maximum RF input is published instead.
+     - Rows blocker_vce (pending, with the attempts in *Design notes*) and blocker_recovery (gain back within 0.015 dB 100 ns after the blocker). ``make sweep-blocker`` at 6bd442b: first HBT at 1.5 V at -21.9 dBm (ff_hot); gain back within 0.07 dB at every level up to 0 dBm.
+   * - RV-17
+     - With VCC up and VDDD at 0 both level-shifter latches rested with both sides high: TG PMOS on, monitor collectors on ATEST.
+     - moderate
+     - A long diode-connected hv NMOS on the normal-mode side of each latch pulls it down as VCC rises, and a keeper holds it there until VDDD arrives and the latch takes over. They cost 1 to 2 uA only while that side is high.
+     - Rows sequence_rest_mode (levels within 2 mV of normal mode at tt, ss_cold and ff_hot), sequence_gain (0.03 to 0.06 dB) and sequence_vce (1.29 V at ff_hot), both supply orders (``signoff sim`` at merge 81f4dbc).
+   * - RV-18
+     - At 80 uA the transconductor reached 1.508 V at ff_hot, and the gain moved -1.6 and +1.1 dB for -20% and +20%.
+     - moderate
+     - R_L from 140 to 154 ohm, so the gain at ss_bcs_hot and 90 uA is 16.31 dB rather than 15.87 dB. Every V_CE is at or under 1.5 V from 90 to 110 uA.
+     - Rows ibias_gain, ibias_vce and ibias_vce_testmode at 90 and 110 uA at every corner. ``make sweep-ibias`` and ``make sweep-ibias-tm`` at 27afdcb record 80 and 120 uA: 15.33 dB at ss_bcs_hot and 80 uA (under the limit), and 1.505 V at ff_hot and 80 uA.
