@@ -50,9 +50,12 @@ netlists:
 	$(PYTHON) scripts/gen_probes.py
 	$(PYTHON) scripts/gen_mode_vectors.py
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the
+# temporary folder, so each drawing gets its own: fault builds run side by side.
 layout:
 	mkdir -p build
-	$(KLAYOUT_PYTHON) scripts/draw_core.py $(CORE_GDS)
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT_PYTHON) scripts/draw_core.py $(CORE_GDS); \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 flow:
 	$(PYTHON) scripts/run_flow.py

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from akebi_rxfront import waveform
 from akebi_rxfront.waveform import read_wrdata, tone, tones
 
 F_IF = 250e6
@@ -100,3 +101,14 @@ def test_bad_arrays(mixer_output):
         tone(t[::-1], v, F_IF, 10e-9, 50e-9)
     with pytest.raises(ValueError, match="cannot resolve"):
         tone(t, v, F_IF, 10e-9, 50e-9, points=16)
+
+
+def test_repeated_stop_time_keeps_the_last_row(cases):
+    table = waveform.read_named_table(cases / "wrdata_named_repeated_stop.txt")
+    assert list(table["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(table["v(a)"]) == [1.0, 2.0, 3.5]
+
+
+def test_repeated_time_inside_the_run_fails(cases):
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        waveform.read_named_table(cases / "wrdata_named_repeated_inside.txt")

@@ -39,6 +39,7 @@ def read_wrdata(path, columns, paired=True):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: NaN or infinite value in the data")
+    data = _drop_repeated_stop(data)
 
     if paired:
         scales = data[:, 0::2]
@@ -157,6 +158,7 @@ def read_named_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: NaN or infinite value in the data")
+    data = _drop_repeated_stop(data)
 
     table = {"time": data[:, 0]}
     for column, name in enumerate(names[1:], start=1):
@@ -169,6 +171,15 @@ def read_named_table(path):
         table[name] = data[:, column]
     check_time(table["time"], str(path))
     return table
+
+
+def _drop_repeated_stop(data):
+    """ngspice sometimes writes its stop time twice, after a step that it cut short.
+    The later row is its final point, so the earlier one is dropped. A repeat anywhere
+    else is left for check_time to refuse."""
+    if len(data) > 2 and data[-1, 0] == data[-2, 0]:
+        return np.delete(data, -2, axis=0)
+    return data
 
 
 def _is_number(text):
