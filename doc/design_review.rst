@@ -234,3 +234,8 @@ signoff/rxfront.toml`` on the commit that holds them.
      - moderate
      - R_L from 140 to 154 ohm, so the gain at ss_bcs_hot and 90 uA is 16.31 dB rather than 15.87 dB. Every V_CE is at or under 1.5 V from 90 to 110 uA.
      - Rows ibias_gain, ibias_vce and ibias_vce_testmode at 90 and 110 uA at every corner. ``make sweep-ibias`` and ``make sweep-ibias-tm`` at 27afdcb record 80 and 120 uA: 15.33 dB at ss_bcs_hot and 80 uA (under the limit), and 1.505 V at ff_hot and 80 uA.
+   * - RV-16
+     - Entering TM=01 at run time with the tester's 100 nF block on ATEST put 1.555 V (tt) and 1.625 V (ff_cold) on the transconductor, and the gain was not back within 0.1 dB 76 ns after returning to TM=00.
+     - serious
+     - Open on main. A fix (a window comparator that closes the TG only once the block is near MIXIN's own level, a precharge of the block, and a slewed LNA trickle switch) and its mode-change bench are on a branch that was not merged or run in CI in this session.
+     - Rows modes_vce, modes_gain_recovery and vce_testmode_block, listed as not built on the pending list.
