@@ -76,8 +76,8 @@ Supply order                    either              sequence bench, both orders,
 ==============================  ==================  ================================================
 
 The RF rating lies below the 802.11g maximum input of -20 dBm and far below the
-802.11b maximum of -10 dBm, at which the IF followers reach 1.84 to 2.03 V and the
-transconductor 1.72 V. The small-signal gain recovers within 0.07 dB 100 ns after
+802.11b maximum of -10 dBm, at which the IF followers reach 1.73 to 2.05 V and the
+transconductor 1.73 V (ff_hot, blocker sweep at 6bd442b). The small-signal gain recovers within 0.07 dB 100 ns after
 such a blocker, so the part keeps working, but its HBTs are outside the 1.5 V rule
 while the blocker lasts. The row blocker_vce stays open for this (*Design notes*, "A
 blocker breaks the 1.5 V rule"). With VDDD absent the level shifters rest in normal
@@ -422,7 +422,7 @@ from 80 to 120 uA it moves by 2.3 to 3.0 dB at each corner, and at 90 uA it is
 
 A CW blocker at RFIN raises the largest V_CE of the part with its level. The first HBT
 reaches 1.5 V at -21.9 dBm (ff_hot), which is the absolute maximum RF input below. At
--10 dBm the IF followers reach 1.84 to 2.03 V and the transconductor 1.72 V (ff_hot).
+-10 dBm the IF followers reach 1.73 to 2.05 V and the transconductor 1.73 V (ff_hot).
 The small-signal gain is back within 0.07 dB 100 ns after a 30 ns blocker at every
 level and corner, up to 0 dBm.
 

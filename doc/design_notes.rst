@@ -472,7 +472,9 @@ blocker (a current-source tail with its own headroom, which the plan traded for 
 or a limit on the LNA's output swing that stays clear of the -26 dBm compression
 point, and both change the drawn core. Row blocker_vce stays on the pending list
 with these attempts, and the circuit is unchanged. The datasheet gives the absolute
-maximum RF input that the blocker sweep measures.
+maximum RF input that the blocker sweep measures. R_L, raised to 154 ohm afterwards for the
+bench-current rows, moves the -10 dBm figures to 1.73 to 2.05 V on the followers and
+1.73 V on the transconductor (``make sweep-blocker`` at 6bd442b).
 
 Gain with the bench current 10% low
 -----------------------------------

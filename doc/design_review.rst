@@ -222,7 +222,7 @@ signoff/rxfront.toml`` on the commit that holds them.
    * - RV-15
      - A CW blocker of -10 dBm took the IF followers to 1.94 V at tt.
      - serious
-     - Not fixed. A -10 dBm blocker takes the followers to 1.84 to 2.03 V and the transconductor to 1.72 V (ff_hot), because the L_T tail puts no ceiling on the transconductor's rectified current and the cut-off side's collector floats up to the LO's high level. Three attempts (follower feed drop, tail damping, an IF clamp and quad bleed) reached 1.73 V at best. The absolute maximum RF input is published instead.
+     - Not fixed. A -10 dBm blocker takes the followers to 1.73 to 2.05 V and the transconductor to 1.73 V (ff_hot, blocker sweep at 6bd442b, R_L 154 ohm), because the L_T tail puts no ceiling on the transconductor's rectified current and the cut-off side's collector floats up to the LO's high level. Three attempts (follower feed drop, tail damping, an IF clamp and quad bleed) reached 1.73 V at best. The absolute maximum RF input is published instead.
      - Rows blocker_vce (pending, with the attempts in *Design notes*) and blocker_recovery (gain back within 0.015 dB 100 ns after the blocker). ``make sweep-blocker`` at 6bd442b: first HBT at 1.5 V at -21.9 dBm (ff_hot); gain back within 0.07 dB at every level up to 0 dBm.
    * - RV-17
      - With VCC up and VDDD at 0 both level-shifter latches rested with both sides high: TG PMOS on, monitor collectors on ATEST.
