@@ -119,6 +119,10 @@ The tables marked as generated come from signoff run signoff/rxfront.toml --rele
 
 .. end of generated run
 
+That run had R_L at 140 ohm. R_L is 154 ohm since f105bff, and no release run has been
+made since, because row blocker_vce is open. The sweeps, crossings and the figures
+quoted in prose name their own runs on the current circuit.
+
 .. generated characteristics: scripts/doc_tables.py, do not edit below
 
 ==========================================================  =============================================  =======  =========  =======  ====  =============  ==============
@@ -230,7 +234,8 @@ conversion gain, against which the composed gain is held within 0.8 dB (row
 model_gain). A slip that changes either side's impedance moves the two apart: with the
 coupling capacitor planted at a tenth of its side (fault interstage_coupling_tenth) the
 chain's gain falls to 7.0 dB at tt, so row gain catches it, and the composed model
-follows the transistors within 0.002 dB. The code is src/akebi_rxfront/model.py and
+follows the transistors within 0.002 dB (``signoff sim`` of the model bench at 60aec2a,
+extracted core, R_L 140 ohm). The code is src/akebi_rxfront/model.py and
 benches/model.py.
 
 .. generated model stages: scripts/doc_tables.py, do not edit below

@@ -515,3 +515,24 @@ with the LO running (*akebi-rxfront datasheet*, "Cascade model"). The mixer's in
 depends on how it is driven: tone currents into the node read 1.6 dB lower at tt than
 the LNA's own source impedance, which is what the chain presents, so the bench drives
 the mixer from that impedance.
+
+Repeated stop time in a transient record
+----------------------------------------
+With R_L at 154 ohm the model bench failed at ff_cold in CI (commit 62e3073 onwards):
+ngspice wrote its stop time twice in the LNA two-tone record, after a step it cut
+short, and the waveform reader refused the file as not strictly increasing in time.
+The reader now drops the earlier of two rows that share the stop time and still
+refuses a repeated time anywhere else, with a test of each case.
+
+Fault builds racing in the kit's PCell library
+----------------------------------------------
+With two planted faults that redraw the core, the first CI run at 62e3073 had one
+fault's build fail: the kit's PCell library writes its preprocessed modules under
+fixed names in the temporary folder and deletes them, and the two drawings ran side
+by side. ``make layout`` now gives each drawing its own temporary folder.
+
+Sweep records with a hyphen in their target
+-------------------------------------------
+The first ``make sweep-ibias-tm`` wrote its record, and the report then refused it,
+because the record's first line was matched against target names without a hyphen.
+The pattern now takes a hyphen, and the record was kept as written.

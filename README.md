@@ -80,6 +80,10 @@ From signoff run signoff/rxfront.toml --release at commit ce86c34.
 
 <!-- end of generated results -->
 
+That release run had R_L at 140 ohm. R_L is 154 ohm since f105bff, and no release run
+has been made since, because row blocker_vce is open (see `signoff/pending`). The last CI
+run at 6958a39 met every other row, with the gain at 17.11 dB (ss_bcs_hot).
+
 The five planted faults are caught in the release runs at commit ce86c34. The open
 transconductor side is caught by the TM=01 DC screen (439 to 598 mV, with 150 mV
 allowed), the open LNA emitter path by the TM=10 monitor (-662 to -163%, with 10%
