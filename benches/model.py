@@ -70,36 +70,15 @@ PROBE_NODES = ("lnafollow", "probe")
 def lna_open_deck():
     """The LNA with the mixer side split off: its noise, open-circuit output, output
     impedance, then the coupling capacitor and the mixer side with the LO pins quiet."""
-    return f"""model: LNA at an open output, coupling capacitor, mixer input with the LO quiet
-{bench.header()}
-{bench.SUPPLIES}
-{bench.ATEST_BLOCKED}
-{bench.signal_path()}
-{bench.QUIET_LIMITER}
-{MIXER_FOLLOWS}
-.control
-set num_threads=1
-set sqrnoise
-noise v(lnaout) vrf lin 1 {F_RF} {F_RF} 1
-setplot noise1
-print all > lna_noise.txt
-setplot const
-
+    open_output = f"""
 * open-circuit output per volt of EMF
 ac lin 1 {F_RF} {F_RF}
 let voc_re = real(v(lnaout))
 let voc_im = imag(v(lnaout))
 print voc_re voc_im > lna_voc.txt
 destroy all
-
-* output impedance: 1 A into the LNA output with the source quiet
-alter @vrf[acmag] = 0
-alter @iinj[acmag] = 1
-ac lin 1 {F_RF} {F_RF}
-let zout_re = real(v(lnaout))
-let zout_im = imag(v(lnaout))
-print zout_re zout_im > lna_zout.txt
-destroy all
+"""
+    coupling = f"""destroy all
 
 * coupling capacitor: the mixer input held at AC ground takes all of its current
 alter @emix[gain] = 0
@@ -118,9 +97,9 @@ let ymix = i(vmixac) / v(mixin)
 let ynode_re = real(ymix)
 let ynode_im = imag(ymix)
 print ynode_re ynode_im > mixin_quiet.txt
-.endc
-.end
 """
+    return bench.lna_noise_deck(open_output, MIXER_FOLLOWS, coupling,
+                                "model: LNA at an open output, coupling capacitor, mixer input with the LO quiet")
 
 
 def lna_two_tone_deck(emf_peak):

@@ -89,15 +89,17 @@ cload ifp ifn 0.5p
 """
 
 
-def lna_noise_deck(more_control=""):
-    """The LNA's noise run, then more_control, then the impedance at its output."""
-    return f"""noise: LNA output noise with the mixer as its load, and the impedance at its output
+def lna_noise_deck(more_control="", netlist="", after="",
+                   title="noise: LNA output noise with the mixer as its load, and the impedance at its output"):
+    """The LNA's noise run, then more_control, then the impedance at its output, then after.
+    netlist adds lines to the circuit."""
+    return f"""{title}
 {header()}
 {SUPPLIES}
 {ATEST_BLOCKED}
 {signal_path()}
 {QUIET_LIMITER}
-.control
+{netlist}.control
 set num_threads=1
 set sqrnoise
 noise v(lnaout) vrf lin 1 {F_RF} {F_RF} 1
@@ -112,7 +114,7 @@ ac lin 1 {F_RF} {F_RF}
 let zout_re = real(v(lnaout))
 let zout_im = imag(v(lnaout))
 print zout_re zout_im > lna_zout.txt
-.endc
+{after}.endc
 .end
 """
 
