@@ -63,7 +63,7 @@ def lna_two_tone_deck(emf_peak):
 vrf1 rfsrc rfmid dc 0 sin(0 {emf_peak:.9g} {TONES[0]})
 vrf2 rfmid 0 dc 0 sin(0 {emf_peak:.9g} {TONES[1]})
 rrf rfsrc rfin 50
-xpath rfin lnaout mixin lodp lodn ifp ifn ibias tsth ilo monc vcc 0 rx_path
+xpath rfin lnaout mixin lodp lodn ifp ifn ibias tstc ilo monc vcc 0 rx_path
 rload ifp ifn 2k
 cload ifp ifn 0.5p
 {bench.QUIET_LIMITER}
@@ -88,7 +88,7 @@ vrf rfsrc 0 dc 0
 rrf rfsrc rfin 50
 itone1 0 lnaout dc 0 sin(0 {current_peak:.9g} {TONES[0]})
 itone2 0 lnaout dc 0 sin(0 {current_peak:.9g} {TONES[1]})
-xpath rfin lnaout mixin lodp lodn ifp ifn ibias tsth ilo monc vcc 0 rx_path
+xpath rfin lnaout mixin lodp lodn ifp ifn ibias tstc ilo monc vcc 0 rx_path
 rload ifp ifn 2k
 cload ifp ifn 0.5p
 """

@@ -52,7 +52,7 @@ ibias 0 ibias 100u
 
 * mode logic and test mode as in rxfront
 xdec tm0 tm1 test mon vddd 0 tm_decode
-xtm tm0 tm1 test mon atest mixin monc tsth tstl vcc vddd 0 testmode
+xtm tm0 tm1 test mon atest mixin monc tsth tstl tstc ilo vcc vddd 0 testmode
 """
 
 ATEST_BLOCKED = """\
@@ -83,7 +83,7 @@ def signal_path(source_flag=""):
 vrf rfsrc 0 dc 0 ac 1 sin(0 {gain.rf_source_peak_v(P_RF)} {F_RF})
 rrf rfsrc rfin 50{source_flag}
 iinj 0 lnaout dc 0 ac 0
-xpath rfin lnaout mixin lodp lodn ifp ifn ibias tsth ilo monc vcc 0 rx_path
+xpath rfin lnaout mixin lodp lodn ifp ifn ibias tstc ilo monc vcc 0 rx_path
 rload ifp ifn 2k
 cload ifp ifn 0.5p
 """

@@ -11,12 +11,12 @@ vddd vddd 0 {vddd}
 ibias 0 ibias 100u
 
 xdec 0 0 test mon vddd 0 tm_decode
-xtm 0 0 test mon atest mixin monc tsth tstl vcc vddd 0 testmode
+xtm 0 0 test mon atest mixin monc tsth tstl tstc ilo vcc vddd 0 testmode
 rat atest 0 1meg
 rlop lop 0 50
 rlon lon 0 50
 xlo lop lon lodp lodn ilo tsth vcc 0 lo_limiter
-xpath rfin lnaout mixin lodp lodn ifp ifn ibias tsth ilo monc vcc 0 rx_path
+xpath rfin lnaout mixin lodp lodn ifp ifn ibias tstc ilo monc vcc 0 rx_path
 rload ifp ifn 2k
 cload ifp ifn 0.5p
 

@@ -15,6 +15,16 @@ STATIC_WINDOW = (100e-9, 200e-9)
 NORMAL_WINDOW = (20e-9, 40e-9)
 
 run = Path(os.environ["SIGNOFF_DIR"])
+HBT_TABLE = ROOT / "benches" / "probes" / "hbt_rxfront.csv"
+
+# block held far from MIXIN: V_CE only
+if float(os.environ.get("SIGNOFF_BLOCK_HELD", "0")) > 0.5:
+    held = waveform.read_named_table(run / "nodes_held.txt")
+    device, vce_max = vce.record_run(HBT_TABLE, run / "nodes_held.txt", run / "vce_peaks.csv")
+    print(f"tg_gate_held_v = {np.max(held['xdut.xtm.tgh']):.4f}")
+    print(f"vce_max_v = {vce_max:.4f}")
+    print(f"note: largest V_CE with the block held on {device}")
+    sys.exit(0)
 
 tm01 = waveform.read_named_table(run / "tm01.txt")
 static_if = waveform.tone(tm01["time"], tm01["vif"], 10e6, *STATIC_WINDOW)
@@ -30,8 +40,7 @@ measured_db = 20 * np.log10(abs(if_tone) / abs(rf_tone))
 constants = testmode.load_constants(ROOT / "benches" / "testmode_constants.toml")
 predicted_db = testmode.predict_gain_db(static_gain_db, constants)
 
-device, vce_max = vce.record_run(ROOT / "benches" / "probes" / "hbt_rxfront.csv",
-                                 run / "nodes_tm01.txt", run / "vce_peaks.csv")
+device, vce_max = vce.record_run(HBT_TABLE, run / "nodes_tm01.txt", run / "vce_peaks.csv")
 
 print(f"static_gain_db = {static_gain_db:.4f}")
 print(f"tg_path_db = {tg_path_db:.4f}")

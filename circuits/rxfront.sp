@@ -3,11 +3,11 @@
 
 * mode logic and test mode
 xdec TM0 TM1 test mon VDDD GND tm_decode
-xtm TM0 TM1 test mon ATEST mixin monc tsth tstl VCC VDDD GND testmode
+xtm TM0 TM1 test mon ATEST mixin monc tsth tstl tstc ilo VCC VDDD GND testmode
 
 * signal path
 xlo LOP LON lodp lodn ilo tsth VCC GND lo_limiter
-xpath RFIN lnaout mixin lodp lodn IFP IFN IBIAS tsth ilo monc VCC GND rx_path
+xpath RFIN lnaout mixin lodp lodn IFP IFN IBIAS tstc ilo monc VCC GND rx_path
 .ends rxfront
 
 * core with its inductors and the IF buffer

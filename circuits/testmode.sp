@@ -1,6 +1,6 @@
 * testmode: mode pins, VCC level shifters, ATEST test gate and bias monitor switches
 
-.subckt testmode TM0 TM1 TEST MON ATEST MIXIN MONC TSTH TSTL VCC VDDD GND
+.subckt testmode TM0 TM1 TEST MON ATEST MIXIN MONC TSTH TSTL TSTC ILO VCC VDDD GND
 
 * Mode pin pull-downs
 XPD0 TM0 VDDD GND GND sg13_lv_nmos w=0.15u l=50u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 50 um channel keeps the sink under 1 uA at ff, -40 C
@@ -31,6 +31,14 @@ XPTH TSTH TSN VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u 
 XNTL TSTL TSP GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ near minimum because the load is static
 XPTL TSTL TSP VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for mobility
 
+* LNA trickle switch, slewed
+* Switching the LNA's 3.6 mA in a few nanoseconds swings its output by 0.5 V, which
+* the coupling capacitor puts on MIXIN and took the IF followers to 1.9 V on entering
+* TM=01. TSTC therefore ramps at about 2 V/us each way, so MIXIN moves by millivolts.
+XNTC TSTC TSN GND GND sg13_hv_nmos w=0.3u l=12u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, sets the fall with XCTC
+XPTC TSTC TSN VCC VCC sg13_hv_pmos w=0.3u l=5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, sets the rise with XCTC
+XCTC TSTC GND cap_cmim w=26u l=26u $ 1 pF
+
 * MON level shifter
 XNMS1 MSN MON GND GND sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sized like the TEST shifter
 XNMS2 MSP MONB GND GND sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sized like the TEST shifter
@@ -47,9 +55,51 @@ XPMH MONH MSN VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u 
 XNML MONL MSP GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ near minimum because the load is static
 XPML MONL MSP VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for mobility
 
+* ATEST window
+* The tester's 100 nF block can hold anything from 0 V to the 1.2 V of a TM=10 force,
+* and MIXIN tied to that level took an HBT to 1.6 to 2.2 V. The TG therefore closes
+* only once the block is within 79 to 123 mV below or 49 to 73 mV above MIXIN's own
+* level, about half of what every HBT tolerates, and XRPRE brings the block there
+* first. The thresholds come from the width ratios of the pairs in weak inversion.
+* The window is biased in TM=01 only.
+XRISO mixsw mixs GND rppd w=0.5u l=96u b=0 $ 50 kohm, keeps the pairs' 30 fF off the RF node in TM=01
+XMH1 oh ATEST sh GND sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ a quarter of XMH2, so ATEST must be some 50 mV high to win
+XMH2 dh mixs sh GND sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ wide for weak inversion at 1 uA
+XMHD dh dh VCC VCC sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load
+XMHM oh dh VCC VCC sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMHD
+XMHT sh ILO hte GND sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1/100 of the limiter reference, 1 uA
+XMHE hte TSTH GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ millivolts at 1 uA
+XMHR oh TSTL GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the output low outside TM=01
+XML1 dl ATEST sl GND sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ wide for weak inversion at 1 uA
+XML2 ol mixs sl GND sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ a tenth of XML1, so ATEST must be some 90 mV low to win
+XMLD dl dl VCC VCC sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load
+XMLM ol dl VCC VCC sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMLD
+XMLT sl ILO lte GND sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XMHT
+XMLE lte TSTH GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XMHE
+XMLR ol TSTL GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XMHR
+
+* TG drive: TSTC and both window outputs high
+* TSTC rather than TSTH enables the TG, so the window has settled for half a
+* microsecond before the TG can close.
+XGP1 TGL TSTC VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ near minimum because the load is static
+XGP2 TGL oh VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XGP1
+XGP3 TGL ol VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XGP1
+XGN1 TGL TSTC gn1 GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ near minimum because the load is static
+XGN2 gn1 oh gn2 GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XGN1
+XGN3 gn2 ol GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XGN1
+XGIN TGH TGL GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ near minimum because the load is static
+XGIP TGH TGL VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for mobility
+
+* MIXIN sense and block precharge in TM=01
+* Every femtofarad on MIXIN costs gain, so both switches are small devices whose
+* sources alone face MIXIN in normal mode.
+XMIS mixsw TSTH MIXIN GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ carries no DC current; narrower ones left the TM=01 operating point unsolved
+XMPRE prein TSTH MIXIN GND sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ about 10 kohm, part of the precharge resistance
+XRPRE prein ATEST GND rppd w=0.5u l=58.1u b=0 $ 30 kohm, with XMPRE a tenth of the block's error on MIXIN; charges 100 nF in 4.5 ms
+
 * ATEST to MIXIN gate
-XTGN MIXIN TSTH ATEST GND sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 165 ohm at 0.9 V, shared drains face MIXIN to keep its load near 9 fF
-XTGP MIXIN TSTL ATEST VCC sg13_hv_pmos w=2u l=0.45u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ small because it barely conducts at 0.9 V and only adds load
+XTGN MIXIN TGH ATEST GND sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 165 ohm at 0.9 V, shared drains face MIXIN to keep its load near 9 fF
+XTGP MIXIN TGL ATEST VCC sg13_hv_pmos w=2u l=0.45u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ small because it barely conducts at 0.9 V and only adds load
 
 * Monitor switches
 XMSA MONC MONH ATEST GND sg13_hv_nmos w=80u l=0.45u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u $ 26 mV drop at 0.35 mA with 1.3 V of gate drive, 37 mV at ss, 85 C
