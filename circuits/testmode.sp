@@ -34,7 +34,7 @@ XPTL TSTL TSP VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * LNA trickle switch, slewed
 * Switching the LNA's 3.6 mA in a few nanoseconds swings its output by 0.5 V, which
 * the coupling capacitor puts on MIXIN and took the IF followers to 1.9 V on entering
-* TM=01. TSTC therefore ramps at about 2 V/us each way, so MIXIN moves by millivolts.
+* TM=01. TSTC therefore ramps at about 3 V/us each way, so MIXIN moves by millivolts.
 XNTC TSTC TSN GND GND sg13_hv_nmos w=0.3u l=12u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, sets the fall with XCTC
 XPTC TSTC TSN VCC VCC sg13_hv_pmos w=0.3u l=5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, sets the rise with XCTC
 XCTC TSTC GND cap_cmim w=26u l=26u $ 1 pF
@@ -58,29 +58,29 @@ XPML MONL MSP VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * ATEST window
 * The tester's 100 nF block can hold anything from 0 V to the 1.2 V of a TM=10 force,
 * and MIXIN tied to that level took an HBT to 1.6 to 2.2 V. The TG therefore closes
-* only once the block is within 79 to 123 mV below or 49 to 73 mV above MIXIN's own
-* level, about half of what every HBT tolerates, and XRPRE brings the block there
-* first. The thresholds come from the width ratios of the pairs in weak inversion.
-* The window is biased in TM=01 only.
+* only once the block is within 81 to 109 mV below or 35 to 45 mV above MIXIN's own
+* level, under half of what every HBT tolerates, and XRPRE brings the block there
+* first. The thresholds come from the width ratios of the pairs. The window draws
+* 10 uA, in TM=01 only.
 XRISO mixsw mixs GND rppd w=0.5u l=96u b=0 $ 50 kohm, keeps the pairs' 30 fF off the RF node in TM=01
-XMH1 oh ATEST sh GND sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ a quarter of XMH2, so ATEST must be some 50 mV high to win
-XMH2 dh mixs sh GND sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ wide for weak inversion at 1 uA
+XMH1 oh ATEST sh GND sg13_hv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ half of XMH2, so ATEST must be some 40 mV high to win
+XMH2 dh mixs sh GND sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ wide, to keep the pair near weak inversion
 XMHD dh dh VCC VCC sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load
 XMHM oh dh VCC VCC sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMHD
-XMHT sh ILO hte GND sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1/100 of the limiter reference, 1 uA
-XMHE hte TSTH GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ millivolts at 1 uA
+XMHT sh ILO hte GND sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1/20 of the limiter reference; at 1 uA some TM=01 operating points went unsolved
+XMHE hte TSTH GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ millivolts at 5 uA
 XMHR oh TSTL GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the output low outside TM=01
-XML1 dl ATEST sl GND sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ wide for weak inversion at 1 uA
-XML2 ol mixs sl GND sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ a tenth of XML1, so ATEST must be some 90 mV low to win
+XML1 dl ATEST sl GND sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ wide, to keep the pair near weak inversion
+XML2 ol mixs sl GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ a fifth of XML1, so ATEST must be some 90 mV low to win
 XMLD dl dl VCC VCC sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load
 XMLM ol dl VCC VCC sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMLD
-XMLT sl ILO lte GND sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XMHT
+XMLT sl ILO lte GND sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XMHT
 XMLE lte TSTH GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XMHE
 XMLR ol TSTL GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XMHR
 
 * TG drive: TSTC and both window outputs high
-* TSTC rather than TSTH enables the TG, so the window has settled for half a
-* microsecond before the TG can close.
+* TSTC rather than TSTH enables the TG, so the window has settled for some 400 ns
+* before the TG can close.
 XGP1 TGL TSTC VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ near minimum because the load is static
 XGP2 TGL oh VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XGP1
 XGP3 TGL ol VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XGP1
