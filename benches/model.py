@@ -1,4 +1,5 @@
 """Cascade model at one corner, fed by its own block runs and checked against a chain transient."""
+import concurrent.futures
 import importlib.util
 import os
 import sys
@@ -127,7 +128,7 @@ wrdata lna_twotone.txt vlna
 """
 
 
-def mixer_probe_deck(frequencies, emf_peak, z_source, t_stop, output, title):
+def mixer_probe_deck(frequencies, emf_peak, z_source, t_stop, output, title, op_output="tran_op.txt"):
     """The mixer side with the LO running, the LNA biased and split off, driven at its input
     by tones from a resistor and a capacitor that give z_source at F_RF."""
     if z_source.real <= 0 or z_source.imag >= 0:
@@ -150,7 +151,7 @@ cprobe probemid probesense {capacitance:.9g}
 vprobesense probesense mixin dc 0
 """
     more = [("vmix", "v(mixin)"), ("imix", "i(vprobesense)")]
-    return bench.mixer_tran_deck(LO_DBM, path, t_stop, output, title, more_vectors=more)
+    return bench.mixer_tran_deck(LO_DBM, path, t_stop, output, title, more_vectors=more, op_output=op_output)
 
 
 def chain_deck():
@@ -200,6 +201,38 @@ def print_complex(name, value):
     print(f"{name}_im_ohm = {value.imag:.3f}")
 
 
+def mixer_side_run(run, v_open, z_source):
+    """Mixer side with the LO running, driven as the chain drives it: the LNA's open-circuit
+    voltage at -46 dBm behind Z_out and the coupling capacitor. The mixer's intercept
+    depends on its drive: from tone currents it read 1.6 dB lower at tt."""
+    bench.simulate(run, "mix_probe",
+                   mixer_probe_deck([F_RF], abs(v_open) * model.dbm_to_emf(P_CHAIN), z_source, PROBE_STOP,
+                                    "mix_probe.txt", "model: mixer input impedance and gain to the IF, LO running"),
+                   ["mix_probe.txt", "tran_op.txt"])
+    probe = waveform.read_named_table(run / "mix_probe.txt")
+    z_mix, mix_node_gain = probe_reading(probe, F_RF, PROBE_WINDOW)
+    return probe, z_mix, mix_node_gain
+
+
+def lna_two_tone_run(run):
+    """LNA two-tone at the loaded output: the load divides fundamental and IM3 alike."""
+    lna_emf = model.dbm_to_emf(P_TONE)
+    bench.simulate(run, "lna_twotone", lna_two_tone_deck(lna_emf), ["lna_twotone.txt"])
+    table = waveform.read_named_table(run / "lna_twotone.txt")
+    return two_tone_reading(table["time"], table["vlna"], TONES, lna_emf)
+
+
+def mixer_two_tone_run(run, v_open, z_source):
+    """Mixer two-tone from the LNA's source impedance at -40 dBm a tone; its operating
+    point goes to its own file, apart from the probe's, which the noise runs read."""
+    bench.simulate(run, "mix_twotone",
+                   mixer_probe_deck(TONES, abs(v_open) * model.dbm_to_emf(P_TONE), z_source, T_STOP,
+                                    "mix_twotone.txt", "model: mixer and IF buffer two-tone, LO running",
+                                    op_output="twotone_op.txt"),
+                   ["mix_twotone.txt", "twotone_op.txt"])
+    return waveform.read_named_table(run / "mix_twotone.txt")
+
+
 def main():
     run = bench.bench_folder()
     kelvin = bench.env_number("SIGNOFF_TEMP") + 273.15
@@ -212,16 +245,18 @@ def main():
     z_mix_quiet = 1 / (complex_printed(run / "mixin_quiet.txt", "ynode") - 1 / (z_coupling + z_out))
     lna_available = noise.available_gain(v_open, z_out, 1, R_SOURCE)
 
-    # mixer side with the LO running, driven as the chain drives it: the LNA's open-circuit
-    # voltage at -46 dBm behind Z_out and the coupling capacitor. The mixer's intercept
-    # depends on its drive: from tone currents it read 1.6 dB lower at tt.
+    # The decks below depend only on the LNA run above, so they run at once, each
+    # ngspice on one thread, and the corner takes its longest deck rather than their sum.
     z_source = z_out + z_coupling
-    bench.simulate(run, "mix_probe",
-                   mixer_probe_deck([F_RF], abs(v_open) * model.dbm_to_emf(P_CHAIN), z_source, PROBE_STOP,
-                                    "mix_probe.txt", "model: mixer input impedance and gain to the IF, LO running"),
-                   ["mix_probe.txt", "tran_op.txt"])
-    probe = waveform.read_named_table(run / "mix_probe.txt")
-    z_mix, mix_node_gain = probe_reading(probe, F_RF, PROBE_WINDOW)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        mixer_side = pool.submit(mixer_side_run, run, v_open, z_source)
+        lna_two_tone = pool.submit(lna_two_tone_run, run)
+        mixer_two_tone = pool.submit(mixer_two_tone_run, run, v_open, z_source)
+        chain_run = pool.submit(bench.simulate, run, "chain", chain_deck(), ["chain_if.txt"])
+        probe, z_mix, mix_node_gain = mixer_side.result()
+        lna_iip3_v = lna_two_tone.result()
+        tran = mixer_two_tone.result()
+        chain_run.result()
 
     # interstage: the split is at the LNA output, and the mixer side's input impedance
     # there is the coupling capacitor in series with the mixer input
@@ -235,19 +270,8 @@ def main():
     mixer_psd = bench.mixer_noise(run, probe, PROBE_WINDOW, PROBE_NODES)[0]
     f_mix = bench.mixer_noise_factor(mixer_psd, z_out.real, abs(v_interstage / v_open) * mix_gain, kelvin)
 
-    # LNA two-tone at the loaded output: the load divides fundamental and IM3 alike
-    lna_emf = model.dbm_to_emf(P_TONE)
-    bench.simulate(run, "lna_twotone", lna_two_tone_deck(lna_emf), ["lna_twotone.txt"])
-    table = waveform.read_named_table(run / "lna_twotone.txt")
-    lna_iip3_v = two_tone_reading(table["time"], table["vlna"], TONES, lna_emf)
-
-    # mixer two-tone from the same source at -40 dBm a tone, read at the mixer input and
-    # referred to the LNA output through the coupling capacitor
-    bench.simulate(run, "mix_twotone",
-                   mixer_probe_deck(TONES, abs(v_open) * lna_emf, z_source, T_STOP, "mix_twotone.txt",
-                                    "model: mixer and IF buffer two-tone, LO running"),
-                   ["mix_twotone.txt"])
-    tran = waveform.read_named_table(run / "mix_twotone.txt")
+    # mixer two-tone read at the mixer input and referred to the LNA output through
+    # the coupling capacitor
     node_tones = np.abs(waveform.tones(tran["time"], tran["vmix"], TONES, *WINDOW))
     mix_iip3_v = two_tone_reading(tran["time"], tran["vif"], IF_TONES, float(np.sqrt(np.prod(node_tones))))
     mix_iip3_v /= coupling_ratio
@@ -265,7 +289,6 @@ def main():
     chain = model.front_end(parameters)
 
     # the transistors
-    bench.simulate(run, "chain", chain_deck(), ["chain_if.txt"])
     table = waveform.read_named_table(run / "chain_if.txt")
     chain_gain_db = gain.conversion_gain_db(table["time"], table["vif"], F_RF - F_LO,
                                            model.dbm_to_emf(P_CHAIN), 20e-9, 40e-9)

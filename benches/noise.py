@@ -121,11 +121,12 @@ print zout_re zout_im > lna_zout.txt
 
 def mixer_tran_deck(lo_dbm, path=None, t_stop=T_STOP, output="mix_tran.txt",
                     title="noise: conversion gain from the LNA output to the IF, and the LO at the quad bases",
-                    more_vectors=()):
+                    more_vectors=(), op_output="tran_op.txt"):
     """A transient of the chain with the LO running, its operating point printed first.
 
-    path replaces the RF source and signal path of the noise runs, and more_vectors
-    adds (name, expression) pairs to the written table.
+    path replaces the RF source and signal path of the noise runs, more_vectors
+    adds (name, expression) pairs to the written table, and op_output names the
+    operating point's file, so that decks running at once in one folder keep apart.
     """
     alo = np.sqrt(8 * 100 * 1e-3 * 10 ** (lo_dbm / 10))
     lets = "".join(f"let {name} = {expression}\n" for name, expression in more_vectors)
@@ -151,7 +152,7 @@ set wr_vecnames
 set wr_singlescale
 save all
 op
-print all > tran_op.txt
+print all > {op_output}
 tran 5p {t_stop} 0 5p
 let vif = v(ifp) - v(ifn)
 let vlo = v(lodp) - v(lodn)

@@ -112,3 +112,41 @@ def test_repeated_stop_time_keeps_the_last_row(cases):
 def test_repeated_time_inside_the_run_fails(cases):
     with pytest.raises(ValueError, match="not strictly increasing"):
         waveform.read_named_table(cases / "wrdata_named_repeated_inside.txt")
+
+
+def test_first_rise_interpolates_a_ramp():
+    t = np.linspace(0, 10e-3, 1001)
+    v = np.clip((t - 4e-3) * 1e3, 0, 2.5)  # rises from 4 ms at 1 V/ms
+    assert waveform.first_rise(t, v, 1.25, 1e-3) == pytest.approx(5.25e-3, rel=1e-9)
+
+
+def test_first_rise_ignores_a_high_level_before_it_falls():
+    # high at the start, low from 2 ms, high again from 6 ms: the rise is the second edge
+    t = np.linspace(0, 10e-3, 10001)
+    v = np.where((t >= 2e-3) & (t < 6e-3), 0.0, 2.5)
+    rise = waveform.first_rise(t, v, 1.25, 0.0)
+    assert 5.999e-3 < rise < 6.001e-3
+    # and a fall is never read as a rise
+    with pytest.raises(ValueError, match="does not rise"):
+        waveform.first_rise(t, np.linspace(2.5, 0.0, t.size), 1.25, 0.0)
+
+
+def test_first_rise_fails_when_nothing_rises():
+    t = np.linspace(0, 1e-3, 101)
+    with pytest.raises(ValueError, match="does not rise"):
+        waveform.first_rise(t, np.zeros_like(t), 1.25, 0.0)
+    with pytest.raises(ValueError, match="never falls"):
+        waveform.first_rise(t, np.full_like(t, 2.5), 1.25, 0.0)
+
+
+def test_first_rise_rejects_garbled_input():
+    t = np.linspace(0, 1e-3, 101)
+    v = np.linspace(0, 2.5, 101)
+    with pytest.raises(ValueError, match="differ in length"):
+        waveform.first_rise(t, v[:-1], 1.25, 0.0)
+    v_nan = v.copy()
+    v_nan[50] = np.nan
+    with pytest.raises(ValueError, match="not a number"):
+        waveform.first_rise(t, v_nan, 1.25, 0.0)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        waveform.first_rise(t[::-1], v, 1.25, 0.0)

@@ -62,6 +62,32 @@ def check_time(t, name="t"):
         raise ValueError(f"{name}: time is not strictly increasing at point {index}")
 
 
+def first_rise(t, v, threshold, t_start):
+    """First time at or after t_start at which v rises through threshold, interpolated
+    between samples. A signal already above threshold at t_start has not risen: it must
+    go below first. Raises ValueError when it never rises."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape:
+        raise ValueError(f"time and signal differ in length: {t.size} and {v.size}")
+    check_time(t)
+    if not np.all(np.isfinite(v)):
+        raise ValueError("signal holds a value that is not a number")
+    threshold = finite_scalar(threshold, "threshold")
+    t_start = finite_scalar(t_start, "t_start")
+    after = np.flatnonzero(t >= t_start)
+    below = after[v[after] <= threshold]
+    if below.size == 0:
+        raise ValueError(f"signal never falls to {threshold:g} after {t_start:g} s")
+    rising = below[(below + 1 < t.size)]
+    rising = rising[v[np.minimum(rising + 1, t.size - 1)] > threshold]
+    if rising.size == 0:
+        raise ValueError(f"signal does not rise through {threshold:g} between {t_start:g} and {t[-1]:g} s")
+    i = rising[0]
+    fraction = (threshold - v[i]) / (v[i + 1] - v[i])
+    return float(t[i] + fraction * (t[i + 1] - t[i]))
+
+
 def whole_periods(freq, t_start, t_stop):
     """Number of periods of freq in [t_start, t_stop), which must be whole."""
     freq = finite_scalar(freq, "freq")
