@@ -1,4 +1,4 @@
-settle: time from entering TM=01 until the ATEST window closes the TG, block charged to block_v
+settle: TM=01 entered with the block charged to block_v, the TG's closing, and TM=00 again
 .include circuits/rxfront.sp
 .include benches/fixture.inc
 .include benches/rf_source.inc
@@ -13,10 +13,20 @@ settle: time from entering TM=01 until the ATEST window closes the TG, block cha
 .param atest_amp = 0
 .param atest_ac = 0
 
+* a block of 1 nF in place of the tester's 100 nF
+* The precharge is an RC of some 40 kohm and the block, so its time scales with the
+* block, and the post multiplies by 100. With 100 nF the run needs 25 ms of large steps,
+* and ngspice stopped at the TG's closing with the step too small at four corners; with
+* 1 nF the closing runs at 10 ns steps. The scaling is checked against 100 nF runs in
+* the design notes, "Entering TM=01 at run time". Tied to MIXIN, 1 nF is as stiff as
+* 100 nF against the node's picofarads.
+.param c_block = 1n
+
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
-* TM=01 from 10 us, 1 ns edge
-vtm0 tm0 0 pwl(0 0 10u 0 10.001u {vddd})
+* TM=01 from 10 us to 250 us, 1 ns edges: the limit of 20 ms is 200 us here, and the
+* slowest corner closes the TG by 130 us
+vtm0 tm0 0 pwl(0 0 10u 0 10.001u {vddd} 250u {vddd} 250.001u 0)
 vtm1 tm1 0 0
 
 * the block's charge at the mode change
@@ -33,9 +43,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-* 25 ms is six of the precharge's time constants of about 4 ms. Steps up to 0.5 us: with 2 us
-* the TG's closing left the step too small at ss_cold, ff_hot and ss_bcs_hot.
-tran 0.2u 25m 0 0.5u
-wrdata settle.txt v(xdut.xtm.tgh) v(xdut.mixin) v(atest) v(xdut.tstc)
+tran 1n 270u 0 10n
+wrdata settle.txt all
 .endc
 .end
