@@ -51,7 +51,8 @@ RFIN       in         50 ohm RF, 2.4 to 2.5 GHz, DC-blocked on chip
 LOP, LON   in         2.2 GHz LO, -10 to 0 dBm, 100 ohm differential, AC-coupled
 IFP, IFN   out        IF, 200 to 300 MHz, into 2 kohm in parallel with 0.5 pF differential
 IBIAS      in         100 uA from the bench into a diode-connected HBT
-ATEST      in/out     TM=01: 10 MHz test tone through 50 ohm and an external DC block.
+ATEST      in/out     TM=01: 10 MHz test tone through 50 ohm and an external DC block,
+                      passed to the mixer input once the block has been precharged.
                       TM=10: forced to 1.2 V, carries the bias monitor current
 TM0, TM1   in         static mode pins at VDDD levels, pulled down on chip
 VCC        supply     2.5 V (2.375 to 2.625 V)
@@ -73,6 +74,8 @@ VCC                             2.625 V             highest supply simulated
 VDDD                            1.32 V              highest supply simulated
 IBIAS                           90 to 110 uA        rows ibias_vce and ibias_gain; 1.505 V at 80 uA
 Supply order                    either              sequence bench, both orders, every corner
+VCC rise time, 0 to 2.5 V       200 ns or longer    sequence bench; 1.579 V at ss_cold with 100 ns
+Mode changes at run time        any order           modes and settle benches, every corner
 ==============================  ==================  ================================================
 
 The RF rating lies below the 802.11g maximum input of -20 dBm and far below the
@@ -83,7 +86,10 @@ while the blocker lasts. The row blocker_vce stays open for this (*Design notes*
 blocker breaks the 1.5 V rule"). With VDDD absent the level shifters rest in normal
 mode, so the supplies may come up in either order. With the bench current at 80 uA
 one HBT reaches 1.505 V at ff_hot, so the bench current must stay within 10% of
-100 uA, where every HBT is at or under 1.5 V.
+100 uA, where every HBT is at or under 1.5 V. A VCC ramp faster than 200 ns lifts the
+mixer input through the LNA's coupling capacitor while the limiter is still starting:
+at ss_cold 100 ns took an IF follower to 1.579 V and 150 ns read 1.362 V (*Design
+notes*, "VCC rise time").
 
 Operating modes
 ---------------
@@ -97,7 +103,18 @@ TM  Mode          LNA                                LO limiter             ATES
 11  reserved      as 00                              as 00                  open
 ==  ============  =================================  =====================  ============================================
 
-A floating TM pin reads 0. The monitor devices conduct in every mode and only their
+A floating TM pin reads 0. The mode may change at any time, with the tester's DC block
+on ATEST holding anything from 0 V (a fresh insertion) to 1.2 V (after a TM=10 force).
+On entering TM=01 the LNA's switch to its trickle current ramps at about 3 V/us, and
+the gate from ATEST to the mixer input stays open until a window comparator finds the
+block within 81 to 109 mV below or 35 to 45 mV above the mixer input's own level; a
+30 kohm precharge, on in TM=01 only, brings it there in 7.3 to 12.7 ms over the
+corners (row tm01_settle). Every HBT stays at or under 1.406 V through TM 00, 01, 00,
+10, 00 with the block held at 0 or 1.2 V (row modes_vce) and through the precharge, the
+gate's closing and the return to TM=00 (row settle_vce), and the normal-mode gain is
+within 0.044 dB of its steady value 1 us after each return to TM=00 (row
+modes_gain_recovery, CI run at ee43760 and ``signoff sim`` of the settle bench at
+0d5e91e). The monitor devices conduct in every mode and only their
 collectors are switched (to VDDD outside TM=10), so entering TM=10 moves the LNA
 current by at most 0.34% (ff_hot, row tm10_bias_shift). The decoder, its testbenches and its run through the stock
 OpenROAD flow are described in *Mode logic*.
@@ -115,41 +132,44 @@ from the routed gates of the stock flow, judged once.
 
 .. generated run: scripts/doc_tables.py, do not edit below
 
-The tables marked as generated come from signoff run signoff/rxfront.toml --release at commit ce86c34.
+The tables marked as generated come from signoff run signoff/rxfront.toml in the CI run at commit ee43760, whose circuit is unchanged since.
 
 .. end of generated run
 
-That run had R_L at 140 ohm. R_L is 154 ohm since f105bff, and no release run has been
-made since, because row blocker_vce is open. The sweeps, crossings and the figures
-quoted in prose name their own runs on the current circuit.
+That run ended SIGNOFF FAIL: blocker_vce is unmet (it stands in signoff/pending), and
+the settle bench of that commit stopped at one of its twelve points, so rows
+tm01_settle and settle_vce are not in the tables; the rebuilt bench's figures are
+quoted under "Operating modes". No release run has been made since commit ce86c34,
+because blocker_vce is open. The sweeps, crossings and the figures quoted in prose
+name their own runs.
 
 .. generated characteristics: scripts/doc_tables.py, do not edit below
 
 ==========================================================  =============================================  =======  =========  =======  ====  =============  ==============
 Parameter                                                   Conditions                                     Min      Typ        Max      Unit  Limit          Simulated on
 ==========================================================  =============================================  =======  =========  =======  ====  =============  ==============
-Conversion gain, source EMF to IF load                      -46 dBm, LO -10 and 0 dBm                      16.68    19.69      20.56    dB    >= 16          extracted core
-Conversion gain after a supply ramp, mode set by the logic  -46 dBm, LO -10 dBm                            16.64    19.21      20       dB    >= 16          extracted core
-Conversion gain, 8 mismatch samples                         tt, LO -10 dBm                                 19.5                20       dB    >= 16          extracted core
-Gain at -26 dBm against -46 dBm                             LO -10 and 0 dBm                               0.1267   0.1874     0.329    dB    <= 1           extracted core
-Cascade IIP3                                                2.45 and 2.46 GHz, -40 dBm a tone, LO -10 dBm  -12.44   -9.827     -8.253   dBm   >= -15         model
-Cascade IIP3 of the whole circuit                           as above, LO -10 and 0 dBm                     -11.65   -9.554     -8.287   dBm   >= -15         extracted core
-Model conversion gain against the transistors               -46 dBm, LO -10 dBm                            0.0022   0.0106     0.0163   dB    <= 0.8         model
-DSB noise figure (estimate from .noise)                     LO -10 and 0 dBm                               2.634    3.331      4.684    dB    <= 5.5         extracted core
-S11, worst over 2.4 to 2.5 GHz                                                                             -14.59   -13.52     -10.32   dB    <= -7          extracted core
-S11, 8 mismatch samples                                     tt                                             -13.86              -13.4    dB    <= -7          extracted core
-LNA optimum source resistance at RFIN                       2.45 GHz                                       44.47    51.61      59.84    ohm   recorded       extracted core
-Least Edwards-Sinsky mu, 0.1 to 20 GHz                      LNA with its mixer load                        1.19     1.233      1.3            >= 1           extracted core
-Largest HBT V_CE, normal mode                               -26 dBm, LO -10 and 0 dBm                      1.167    1.26       1.393    V     <= 1.5         extracted core
+Conversion gain, source EMF to IF load                      -46 dBm, LO -10 and 0 dBm                      17.1     20.13      21.04    dB    >= 16          extracted core
+Conversion gain after a supply ramp, mode set by the logic  -46 dBm, LO -10 dBm                            17.05    19.61      20.46    dB    >= 16          extracted core
+Conversion gain, 8 mismatch samples                         tt, LO -10 dBm                                 19.7                20.34    dB    >= 16          extracted core
+Gain at -26 dBm against -46 dBm                             LO -10 and 0 dBm                               0.1345   0.1979     0.3469   dB    <= 1           extracted core
+Cascade IIP3                                                2.45 and 2.46 GHz, -40 dBm a tone, LO -10 dBm  -12.16   -9.853     -8.132   dBm   >= -15         model
+Cascade IIP3 of the whole circuit                           as above, LO -10 and 0 dBm                     -11.94   -9.995     -8.517   dBm   >= -15         extracted core
+Model conversion gain against the transistors               -46 dBm, LO -10 dBm                            0.0202   0.0229     0.0266   dB    <= 0.8         model
+DSB noise figure (estimate from .noise)                     LO -10 and 0 dBm                               2.529    3.21       4.516    dB    <= 5.5         extracted core
+S11, worst over 2.4 to 2.5 GHz                                                                             -14.73   -13.62     -10.37   dB    <= -7          extracted core
+S11, 8 mismatch samples                                     tt                                             -13.86              -13.08   dB    <= -7          extracted core
+LNA optimum source resistance at RFIN                       2.45 GHz                                       44.63    51.8       60.1     ohm   recorded       extracted core
+Least Edwards-Sinsky mu, 0.1 to 20 GHz                      LNA with its mixer load                        1.177    1.216      1.276          >= 1           extracted core
+Largest HBT V_CE, normal mode                               -26 dBm, LO -10 and 0 dBm                      1.167    1.27       1.4      V     <= 1.5         extracted core
 Largest HBT V_CE, TM=01                                                                                    1.237    1.323      1.406    V     <= 1.5         extracted core
 Supply power, VCC and VDDD                                  normal mode                                    38.52    38.52      38.52    mW    <= 46          extracted core
-Test-mode prediction error                                  LO -10 and 0 dBm                               0.0371   0.131      0.3503   dB    <= 1           extracted core
-Test-mode prediction error, 8 mismatch samples              tt                                             0.054               0.1978   dB    <= 1           extracted core
+Test-mode prediction error                                  LO -10 and 0 dBm                               0.035    0.1315     0.3498   dB    <= 1           extracted core
+Test-mode prediction error, 8 mismatch samples              tt                                             0.0599              0.1956   dB    <= 1           extracted core
 IFP - IFN DC difference in TM=01                                                                           0.322    0.458      0.547    mV    <= 150         extracted core
-IFP - IFN DC difference in TM=01, 8 mismatch samples        tt                                             0.01                30.35    mV    <= 150         extracted core
-TM=10 ATEST current against (I_LNA + I_MIX)/20              ATEST at 1.2 V                                 -4.327   -1.26      0.1913   %     >= -10, <= 10  extracted core
-LNA current in TM=10 against TM=00                                                                         -0.3375  4.485e-05  0.05017  %     >= -1, <= 1    extracted core
-Conversion gain in TM=11 against TM=00                                                                     0        0.0005     0.0007   dB    <= 0.1         extracted core
+IFP - IFN DC difference in TM=01, 8 mismatch samples        tt                                             1.133               33.23    mV    <= 150         extracted core
+TM=10 ATEST current against (I_LNA + I_MIX)/20              ATEST at 1.2 V                                 -4.324   -1.259     0.1922   %     >= -10, <= 10  extracted core
+LNA current in TM=10 against TM=00                                                                         -0.3375  2.558e-05  0.05013  %     >= -1, <= 1    extracted core
+Conversion gain in TM=11 against TM=00                                                                     0        0.0011     0.0011   dB    <= 0.1         extracted core
 Mode logic testbench failures                               every code and power-up                        0        0          0              <= 0           RTL
 Mode logic routing violations                               stock OpenROAD flow                            0        0          0              <= 0           routed gates
 Mode logic worst slack, slow Liberty                        1.08 V, 125 C, 5% derate                       0.2752   0.2752     0.2752   ns    >= 0           routed gates
@@ -167,32 +187,32 @@ parallel copies merged) over the corners and LO levels, with the run where it oc
 
 .. generated vce: scripts/doc_tables.py, do not edit below
 
-=======================  ======================  ======================
-HBT                      Normal mode, -26 dBm    TM=01
-=======================  ======================  ======================
-xlo.xq1a                 1.115 (ss_cold LO 0)    0.838 (ff_cold LO -10)
-xlo.xq1b                 1.116 (ss_cold LO 0)    1.204 (ss_cold LO -10)
-xlo.xq2a                 1.038 (ss_cold LO -10)  0.564 (ff_cold LO -10)
-xlo.xq2b                 1.043 (ss_cold LO -10)  0.841 (ff_cold LO -10)
-xpath.xbuf.xqfn          1.339 (ss_cold LO 0)    1.128 (ss_cold LO -10)
-xpath.xbuf.xqfp          1.340 (ss_cold LO 0)    1.192 (ss_cold LO -10)
-xpath.xcore.xbias.xqref  0.861 (ss_cold LO -10)  0.861 (ss_cold LO -10)
-xpath.xcore.xbias.xqs    1.215 (ff_hot LO -10)   1.215 (ff_hot LO -10)
-xpath.xcore.xlna.xd1     0.866 (ss_cold LO 0)    0.865 (ss_cold LO -10)
-xpath.xcore.xlna.xd2     0.865 (ss_cold LO -10)  0.865 (ss_cold LO -10)
-xpath.xcore.xlna.xq1     1.297 (ff_cold LO -10)  1.406 (ff_hot LO -10)
-xpath.xcore.xlna.xq2     0.987 (ff_cold LO -10)  1.250 (ff_cold LO -10)
-xpath.xcore.xlna.xqm     0.852 (ss_cold LO -10)  0.740 (ss_cold LO -10)
-xpath.xcore.xlna.xqmon   1.310 (ff_cold LO -10)  1.312 (ff_cold LO -10)
-xpath.xcore.xmix.xq3     1.300 (ss_cold LO 0)    1.051 (ss_cold LO -10)
-xpath.xcore.xmix.xq4     1.288 (ss_cold LO 0)    0.995 (ss_cold LO -10)
-xpath.xcore.xmix.xq5     1.297 (ss_cold LO 0)    0.993 (ss_cold LO -10)
-xpath.xcore.xmix.xq6     1.305 (ss_cold LO 0)    1.056 (ss_cold LO -10)
-xpath.xcore.xmix.xqa     1.393 (ff_hot LO -10)   1.256 (ff_hot LO -10)
-xpath.xcore.xmix.xqb     1.258 (ff_hot LO -10)   1.239 (ff_hot LO -10)
-xpath.xcore.xmix.xqmm    1.211 (ff_cold LO -10)  1.213 (ff_cold LO -10)
-xpath.xcore.xmix.xqr     0.897 (ss_cold LO -10)  0.874 (ss_cold LO -10)
-=======================  ======================  ======================
+=======================  ===================================  ========================================
+HBT                      Normal mode, -26 dBm                 TM=01
+=======================  ===================================  ========================================
+xlo.xq1a                 1.116 (ss_cold LO 0)                 0.886 (ss_cold_block_held_1_block_v_0)
+xlo.xq1b                 1.116 (ss_cold LO 0)                 1.223 (ss_cold_ibias_ua_110 LO -10)
+xlo.xq2a                 1.059 (ss_cold_ibias_ua_110 LO -10)  0.834 (ss_cold_block_held_1_block_v_0)
+xlo.xq2b                 1.063 (ss_cold_ibias_ua_110 LO -10)  0.958 (ss_cold_block_held_1_block_v_0)
+xpath.xbuf.xqfn          1.391 (ss_cold_ibias_ua_110 LO -10)  1.155 (ss_cold_ibias_ua_110 LO -10)
+xpath.xbuf.xqfp          1.393 (ss_cold_ibias_ua_110 LO -10)  1.286 (ss_cold_block_held_1_block_v_1.2)
+xpath.xcore.xbias.xqref  0.863 (ss_cold_ibias_ua_110 LO -10)  0.863 (ss_cold_ibias_ua_110 LO -10)
+xpath.xcore.xbias.xqs    1.283 (ff_hot_ibias_ua_90 LO -10)    1.284 (ff_hot_ibias_ua_90 LO -10)
+xpath.xcore.xlna.xd1     0.866 (ss_cold LO 0)                 0.865 (ss_cold_block_held_1_block_v_0)
+xpath.xcore.xlna.xd2     0.865 (ss_cold_ibias_ua_90 LO -10)   0.865 (ss_cold_block_held_1_block_v_0)
+xpath.xcore.xlna.xq1     1.300 (ff_cold_ibias_ua_90 LO -10)   1.409 (ff_hot_ibias_ua_90 LO -10)
+xpath.xcore.xlna.xq2     0.997 (ff_cold_ibias_ua_90 LO -10)   1.250 (ff_cold_block_held_1_block_v_0)
+xpath.xcore.xlna.xqm     0.857 (ss_cold_ibias_ua_110 LO -10)  0.836 (ss_cold_block_held_1_block_v_0)
+xpath.xcore.xlna.xqmon   1.312 (ff_cold_ibias_ua_90 LO -10)   1.313 (ff_cold_block_held_1_block_v_0)
+xpath.xcore.xmix.xq3     1.306 (ss_cold_ibias_ua_110 LO -10)  1.347 (ss_cold_block_held_1_block_v_0)
+xpath.xcore.xmix.xq4     1.295 (ss_cold LO 0)                 1.118 (ss_cold_block_held_1_block_v_0)
+xpath.xcore.xmix.xq5     1.307 (ss_cold_ibias_ua_110 LO -10)  1.119 (ss_cold_block_held_1_block_v_0)
+xpath.xcore.xmix.xq6     1.326 (ff_cold_ibias_ua_110 LO -10)  1.387 (ss_cold_block_held_1_block_v_0)
+xpath.xcore.xmix.xqa     1.452 (ff_hot_ibias_ua_90 LO -10)    1.353 (ff_hot_block_held_1_block_v_0)
+xpath.xcore.xmix.xqb     1.319 (ff_hot_ibias_ua_90 LO -10)    1.303 (ff_hot_ibias_ua_90 LO -10)
+xpath.xcore.xmix.xqmm    1.223 (ff_cold_ibias_ua_90 LO -10)   1.232 (ff_cold_block_held_1_block_v_0)
+xpath.xcore.xmix.xqr     0.903 (ss_cold_ibias_ua_110 LO -10)  0.877 (ss_cold_ibias_ua_110 LO -10)
+=======================  ===================================  ========================================
 
 .. end of generated vce
 
@@ -231,31 +251,37 @@ mixer's noise is the swept-DC-LO estimate of the noise bench with Re(Z_out) as i
 source. The tones are at 2.45 and 2.46 GHz, -40 dBm a tone at RFIN or the level that
 the LNA delivers for it. A chain transient at -46 dBm then gives the transistors'
 conversion gain, against which the composed gain is held within 0.8 dB (row
-model_gain). A slip that changes either side's impedance moves the two apart: with the
-coupling capacitor planted at a tenth of its side (fault interstage_coupling_tenth) the
-chain's gain falls to 7.0 dB at tt, so row gain catches it, and the composed model
-follows the transistors within 0.002 dB (``signoff sim`` of the model bench at 60aec2a,
-extracted core, R_L 140 ohm). The code is src/akebi_rxfront/model.py and
+model_gain). The composed model follows a slip that changes either side's impedance:
+with the coupling capacitor planted at a tenth of its side (fault
+interstage_coupling_tenth) the conversion gain falls to 7.0 dB at tt and the composed
+model follows the transistors within 0.002 dB (``signoff sim`` of the model bench at 60aec2a,
+extracted core, R_L 140 ohm), so model_gain passes and the whole-circuit row function
+catches the slip (7.19 dB at tt, ``signoff sim`` of the chain bench with the fault at
+ee43760). The code is src/akebi_rxfront/model.py and
 benches/model.py.
 
 .. generated model stages: scripts/doc_tables.py, do not edit below
 
-=============================================  =====  =======  ======  =======  ======  ==========
-figure                                         tt     ss_cold  ss_hot  ff_cold  ff_hot  ss_bcs_hot
-=============================================  =====  =======  ======  =======  ======  ==========
-LNA gain, source EMF to LNA output (dB)        12.76  13.06    11.68   13.47    12.86   10.55
-LNA noise figure (dB)                          2.08   2.11     2.65    1.67     1.95    2.67
-LNA IIP3 (dBm)                                 -5.84  -7.24    -4.18   -9.48    -5.11   -3.94
-LNA output resistance (ohm)                    97.64  94.06    101.20  89.19    99.28   93.62
-Mixer and buffer gain, LNA output to IF (dB)   6.94   7.33     6.70    7.09     6.51    6.15
-Mixer and buffer DSB noise figure (dB)         7.95   7.74     8.72    7.47     8.16    8.83
-Mixer and buffer IIP3, referred to RFIN (dBm)  -7.62  -7.58    -6.41   -9.38    -7.84   -6.25
-Model conversion gain (dB)                     19.70  20.39    18.39   20.56    19.37   16.70
-Chain transient conversion gain (dB)           19.69  20.38    18.38   20.56    19.36   16.68
-Model DSB noise figure (dB)                    3.34   3.19     4.35    2.64     3.30    4.69
-Model compression at -26 dBm (dB)              0.21   0.24     0.15    0.39     0.21    0.15
-Model cascade IIP3 (dBm)                       -9.83  -10.43   -8.45   -12.44   -9.70   -8.25
-=============================================  =====  =======  ======  =======  ======  ==========
+=====================================================  =======  =======  =======  =======  =======  ==========
+figure                                                 tt       ss_cold  ss_hot   ff_cold  ff_hot   ss_bcs_hot
+=====================================================  =======  =======  =======  =======  =======  ==========
+LNA open-circuit gain, source EMF to LNA output (dB)   14.02    14.30    13.06    14.58    14.10    11.83
+LNA output impedance Z_out, real part (ohm)            118.06   113.70   125.76   104.92   119.43   113.56
+LNA output impedance Z_out, imaginary part (ohm)       -62.64   -61.93   -81.48   -45.87   -59.60   -61.56
+Mixer side input impedance Z_in, real part (ohm)       135.03   113.51   110.66   159.05   157.79   142.86
+Mixer side input impedance Z_in, imaginary part (ohm)  -866.33  -845.04  -833.08  -893.54  -884.72  -815.95
+LNA gain into Z_in, composed (dB)                      13.20    13.50    12.04    13.95    13.31    10.97
+LNA noise figure (dB)                                  2.04     2.08     2.60     1.64     1.91     2.62
+LNA IIP3 (dBm)                                         -5.84    -7.23    -4.39    -8.92    -5.09    -3.97
+Mixer and buffer gain, LNA output to IF (dB)           6.95     7.34     6.71     7.11     6.52     6.15
+Mixer and buffer DSB noise figure (dB)                 7.94     7.71     8.78     7.39     8.14     8.84
+Mixer and buffer IIP3, referred to RFIN (dBm)          -7.66    -7.54    -6.45    -9.37    -7.74    -6.03
+Model conversion gain (dB)                             20.15    20.84    18.76    21.06    19.83    17.12
+Chain transient conversion gain (dB)                   20.13    20.81    18.73    21.04    19.81    17.10
+Model DSB noise figure (dB)                            3.20     3.07     4.21     2.52     3.15     4.50
+Model compression at -26 dBm (dB)                      0.21     0.24     0.16     0.37     0.20     0.14
+Model cascade IIP3 (dBm)                               -9.85    -10.40   -8.55    -12.16   -9.62    -8.13
+=====================================================  =======  =======  =======  =======  =======  ==========
 
 .. end of generated model stages
 
@@ -267,12 +293,12 @@ circuit with the core extracted, at the same frequencies and level:
 ==========  ======  ===================  =================  ============================
 corner      model   twotone, LO -10 dBm  twotone, LO 0 dBm  model - twotone (LO -10 dBm)
 ==========  ======  ===================  =================  ============================
-tt          -9.83   -9.55                -9.70              -0.27
-ss_cold     -10.43  -10.10               -10.27             -0.33
-ss_hot      -8.45   -8.65                -8.48              +0.20
-ff_cold     -12.44  -11.65               -11.61             -0.79
-ff_hot      -9.70   -9.42                -9.34              -0.28
-ss_bcs_hot  -8.25   -8.29                -8.35              +0.03
+tt          -9.85   -9.99                -10.02             +0.14
+ss_cold     -10.40  -10.56               -10.46             +0.16
+ss_hot      -8.55   -8.91                -8.69              +0.35
+ff_cold     -12.16  -11.94               -11.86             -0.22
+ff_hot      -9.62   -9.82                -9.68              +0.20
+ss_bcs_hot  -8.13   -8.57                -8.52              +0.43
 ==========  ======  ===================  =================  ============================
 
 .. end of generated model iip3
@@ -323,19 +349,24 @@ Production test
 
 The test mode screens the mixer without a gigahertz LO and the LNA by its bias
 current. Both need only DC and a 10 MHz source. The figures quoted for a good part
-come from ``signoff run signoff/rxfront.toml --release`` at commit ce86c34 on the
-extracted core.
+come from ``signoff run signoff/rxfront.toml`` in the CI run at commit ee43760 on the
+extracted core, unless named otherwise.
 
 Mixer gain screen (TM=01)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-1. Power the part (VCC 2.5 V, VDDD 1.2 V, 100 uA into IBIAS) and set TM1 = 0, TM0 = 1.
+1. Power the part (VCC 2.5 V, VDDD 1.2 V, 100 uA into IBIAS), connect ATEST as in
+   step 3 with the 10 MHz source off, and set TM1 = 0, TM0 = 1. Wait 20 ms, then turn
+   the source on: the part precharges the DC block to the mixer input's level and only
+   then connects ATEST to the mixer input, in 12.7 ms at the slowest corner (ss_cold,
+   block at 0 V). The runs behind this procedure have the tone off until the gate has
+   closed; none has it on during the precharge.
 2. Keep the LO pins quiet (no LO drive, each pin terminated in 50 ohm). The limiter
    holds the quad in one state, and that state does not hold against a 0 dBm LO.
 3. Connect ATEST through 50 ohm and a 100 nF DC block to a 10 MHz source of 20 mV
    EMF. Leave RFIN terminated in 50 ohm.
 4. Read the DC difference IFP - IFN. Reject the part above 150 mV. A good part reads
-   under 31 mV (eight mismatch samples at tt). A part whose bypassed transconductor
+   under 34 mV (eight mismatch samples at tt). A part whose bypassed transconductor
    side is open reads 439 to 598 mV over the corners (the planted fault
    mixer_side_b_open, in the same run) and would otherwise pass the gain screen,
    because L_T shorts the shared emitter node at 10 MHz.
@@ -367,13 +398,14 @@ Bias screen (TM=10)
    (I_LNA + I_MIX)/20 over the corners widened by the 10% that the monitor may be off.
 
 A good part reads 297.7 uA at tt and 269.6 to 334.2 uA over the corners, within
-4.33% of (I_LNA + I_MIX)/20 (tm10 bench, release run at commit ce86c34), and row
+4.33% of (I_LNA + I_MIX)/20 (tm10 bench, CI run at commit ee43760), and row
 tm10_screen holds every corner inside the window. The monitor's emitters sit on Q1's
 own emitter node, so a part with L_e or Q1's emitter path open reads no LNA current:
 with the planted fault lna_emitter_open the pin reads -257 uA at tt, a current out of
 the pin, and the part is rejected.
 
-Return the pins to TM=00 after the test. TM=11 behaves as TM=00 (the tm11 bench
+Return the pins to TM=00 after the test; the normal-mode gain is within 0.1 dB of its
+steady value 1 us later (row modes_gain_recovery). TM=11 behaves as TM=00 (the tm11 bench
 reads the same conversion gain within 0.001 dB).
 
 Curves

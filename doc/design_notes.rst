@@ -536,3 +536,71 @@ Sweep records with a hyphen in their target
 The first ``make sweep-ibias-tm`` wrote its record, and the report then refused it,
 because the record's first line was matched against target names without a hyphen.
 The pattern now takes a hyphen, and the record was kept as written.
+
+Entering TM=01 at run time
+--------------------------
+Entering TM=01 with the tester's 100 nF block on ATEST put 1.555 V (tt) and 1.625 V
+(ff_cold) on the transconductor, and the gain was not back within 0.1 dB 76 ns after
+returning to TM=00. Two things moved MIXIN. The TG tied it to whatever the block held,
+0 V on a fresh insertion or 1.2 V after a TM=10 force, while its own bias comes
+through 5 kohm and recovers with a time constant of about 0.5 ms; in TM=01 each side's
+IF moves by about 3.8 times the base error. And the LNA's switch to its 0.1 mA
+trickle, made in a few nanoseconds, swung the LNA output by 0.5 V, which the coupling
+capacitor put on MIXIN: that alone took the IF followers to 1.9 V.
+
+The fix has three parts, all in the test-mode block. A window comparator of two
+weak-inversion pairs, whose width ratios set the thresholds, closes the TG only once
+ATEST is within 81 to 109 mV below or 35 to 45 mV above MIXIN's own level. A precharge
+of 30 kohm in series with a small switch, on in TM=01 only, brings the block there; it
+carries no current once the block has arrived. And the LNA's switch has its own slewed
+signal TSTC, about 3 V/us each way through 1 pF, which also enables the TG, so the
+window has settled for some 400 ns before the TG can close. The window's tails were
+first 1 uA, and some TM=01 operating points then found no solution; at 5 uA they all
+solve. The window draws 10 uA, in TM=01 only.
+
+The modes bench (TM 00, 01, 00, 10, 00 with 1 ns edges, the block held at 0 and 1.2 V)
+then read at most 1.406 V (ff_hot) and a gain within 0.044 dB of its steady value 1 us
+after each return to TM=00 (ss_hot), and the testmode bench with the block held read
+at most 1.406 V (CI run at ee43760, extracted core). In TM=01 MIXIN rests at 0.84 to
+0.99 V over the corners (settle bench).
+
+The tester therefore waits for the precharge after setting TM=01. Row tm01_settle
+times it from the mode change to the TG's closing: 7.3 to 12.7 ms over the corners,
+the longest at ss_cold with the block at 0 V, so the datasheet asks for 20 ms. Row
+settle_vce follows every HBT through the precharge, the TG's closing and the return to
+TM=00: at most 1.406 V (ff_hot), the same as in steady TM=01 (``signoff sim
+signoff/rxfront.toml settle`` at 0d5e91e).
+
+The settle bench stopped at the TG's closing
+--------------------------------------------
+The first settle bench ran the tester's 100 nF block through 25 ms of precharge with
+steps up to 0.5 us. In the CI run at ee43760 it stopped at ss_hot with the block at
+1.2 V, with the step too small, at the moment the window closed the TG; the same run
+had gone through with 2 us steps, and with 2 us steps three other points of the
+twelve had stopped. A stop on the gate's first rise and a resume stopped there too. Of
+seven solver options tried at that point, trap integration and itl4 500 (with reltol
+5e-4) stopped there as well; reltol 1e-3 and gmin 1e-10 went through there and were
+not tried further, since each loosens the whole run; vntol 1e-4 and abstol 1e-9 went
+through there but stopped at two other points each; chgtol 1e-12 went through all
+twelve in one try, and was not taken up because the bench below needs no option of its
+own and takes half the time. A latch in the TG drive, so that the gate snaps once, and
+a slewed TG gate did not help (4 of 12 and 3 of 8 points stopped), and neither is in
+the circuit. The closing itself runs cleanly at 10 ns steps: ATEST ramped up through
+the window's lower edge at 1 mV/us closed the TG at every corner.
+
+The bench now uses a block of 1 nF, whose precharge lasts some 100 us and runs at
+10 ns steps, and multiplies the time by 100, since the precharge is an RC of the
+block and some 40 kohm. Against the 100 nF runs that went through in the CI run at
+ee43760 (11 of 12), the scaled times read 0.06 to 0.2% longer: 12.712 against
+12.692 ms at ss_cold with the block at 0 V, 9.375 against 9.367 ms at tt with 1.2 V.
+Tied to MIXIN, 1 nF is still three orders above the node's own capacitance. The run
+also costs half of the 100 nF bench's time.
+
+VCC rise time
+-------------
+The sequence bench ramps each supply in 200 ns. A faster VCC ramp lifts MIXIN through
+the LNA's coupling capacitor while the limiter is still starting: at ss_cold a 100 ns
+ramp took an IF follower to 1.579 V, 150 ns read 1.362 V and 200 ns 1.260 V, and at tt
+and ff_cold 100 ns read 1.394 and 1.416 V (``signoff sim signoff/rxfront.toml sequence
+--at t_rise=100n,150n,200n`` at 0d5e91e, tt, ss_cold and ff_cold only). The datasheet
+gives 200 ns as the shortest VCC rise time.

@@ -218,7 +218,7 @@ signoff/rxfront.toml`` on the commit that holds them.
      - The LNA gain and the mixer gain were both read at the same loaded node, so their product equalled the chain and row model_gain read 0.0014 to 0.0152 dB whatever the circuit did.
      - serious for that row
      - The model bench splits the chain at LNAOUT and measures the LNA's open-circuit voltage and Z_out, the coupling capacitor, and the mixer's input impedance and gain with the LO running, driven from the LNA's own source impedance. The model composes V_oc Z_in/(Z_in + Z_out). The old bench's Z_out was the node impedance with the mixer on it (97.6-62.1j ohm at tt, against 112.8-55.9j ohm for the LNA alone).
-     - Row model_gain, run: 0.019 to 0.025 dB at tt, ff_cold and ss_hot (``signoff sim`` of the model bench at merge 27afdcb, R_L 140 ohm). Known-answer tests of the divider. Planted fault interstage_coupling_tenth (the coupling capacitor at a tenth of its side): row gain reads 7.0 dB at tt and 7.35 dB at ff_cold, so gain catches it; model_gain reads 0.002 dB, because the composed model follows the slip; iip3 improves. At a tenth of its area the slip left 17.21 dB at tt and 16.06 dB at ss_hot, too close to plant.
+     - Row model_gain, run: 0.019 to 0.025 dB at tt, ff_cold and ss_hot (``signoff sim`` of the model bench at merge 27afdcb, R_L 140 ohm). Known-answer tests of the divider. Planted fault interstage_coupling_tenth (the coupling capacitor at a tenth of its side): row gain reads 7.0 dB at tt and 7.35 dB at ff_cold; model_gain reads 0.002 dB, because the composed model follows the slip; iip3 improves. The fault is aimed at the whole-circuit row function, which reads 7.19 dB at tt and 3.32 dB at ss_bcs_hot (``signoff sim`` of the chain bench with the fault's patch at ee43760) and takes one run a corner. At a tenth of its area the slip left 17.21 dB at tt and 16.06 dB at ss_hot, too close to plant.
    * - RV-15
      - A CW blocker of -10 dBm took the IF followers to 1.94 V at tt.
      - serious
@@ -237,5 +237,5 @@ signoff/rxfront.toml`` on the commit that holds them.
    * - RV-16
      - Entering TM=01 at run time with the tester's 100 nF block on ATEST put 1.555 V (tt) and 1.625 V (ff_cold) on the transconductor, and the gain was not back within 0.1 dB 76 ns after returning to TM=00.
      - serious
-     - Open on main. A fix (a window comparator that closes the TG only once the block is near MIXIN's own level, a precharge of the block, and a slewed LNA trickle switch) and its mode-change bench are on a branch that was not merged or run in CI in this session.
-     - Rows modes_vce, modes_gain_recovery and vce_testmode_block, listed as not built on the pending list.
+     - A window comparator closes the TG only once ATEST is within 81 to 109 mV below or 35 to 45 mV above MIXIN's own level; a 30 kohm precharge, on in TM=01 only, brings the block there; and the LNA's trickle switch is slewed at about 3 V/us (TSTC), which also enables the TG. The tester waits 20 ms after setting TM=01 (*akebi-rxfront datasheet*, "Production test").
+     - Rows modes_vce (at most 1.406 V, ff_hot) and modes_gain_recovery (within 0.044 dB 1 us after each return to TM=00, ss_hot), TM 00, 01, 00, 10, 00 with the block held at 0 and 1.2 V; vce_testmode_block (1.406 V); all in the CI run at ee43760. Rows tm01_settle (7.3 to 12.7 ms from the mode change to the TG's closing) and settle_vce (1.406 V through the precharge, the closing and the return to TM=00), ``signoff sim`` of the settle bench at 0d5e91e.

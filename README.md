@@ -26,18 +26,13 @@ CI runs it on both configurations in signoff/: rxfront.toml holds every row of t
 specification and the project's own rows, and core.toml holds the drawn core's DRC, LVS
 and extracted S11. The last line of a run is its verdict. Only `SIGNOFF PASS` is signed
 off: every row met at every corner, every planted fault caught, the locked limits
-unchanged. `SIGNOFF OPEN` would mean that everything that fails stands in
-signoff/pending, which is empty now. `signoff run --release` on each configuration at
-commit ce86c34 ended with these lines:
-
-```
-SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
-SIGNOFF PASS rxfront: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
-
-The three checks of rxfront are the lock, the rows at every corner (28 items), and the
-four planted faults of that configuration. The items that are not
-applicable are those of a Liberty view, which this analog front end does not have.
+unchanged. `SIGNOFF OPEN` means that everything that fails stands in signoff/pending,
+which CI prints. It holds one row now: blocker_vce, every HBT at or under 1.5 V during a
+-10 dBm CW blocker, unmet after three recorded attempts (*Design notes*, "A blocker
+breaks the 1.5 V rule"). So core.toml ends with `SIGNOFF PASS core` and rxfront.toml
+with `SIGNOFF OPEN rxfront`, and no release run has been made since commit ce86c34,
+where both ended with `SIGNOFF PASS`. The items that are not applicable in rxfront are
+those of a Liberty view, which this analog front end does not have.
 
 ## Results
 
@@ -53,26 +48,26 @@ LO levels, and for the mismatch row over eight fixed-seed samples at tt.
 
 <!-- generated results: scripts/doc_tables.py, do not edit below -->
 
-From signoff run signoff/rxfront.toml --release at commit ce86c34.
+From signoff run signoff/rxfront.toml in the CI run at commit ee43760, whose circuit is unchanged since.
 
 | Figure | Bench | Netlist | Typical | Worst | Limit |
 |---|---|---|---|---|---|
-| Conversion gain, -46 dBm | conv | extracted core | 19.69 dB | 16.68 dB (ss_bcs_hot) | at least 16 dB |
-| Gain from a supply ramp through the mode logic | chain | extracted core | 19.21 dB | 16.64 dB (ss_bcs_hot) | at least 16 dB |
-| Compression at -26 dBm | conv | extracted core | 0.1874 dB | 0.329 dB (ff_cold) | at most 1 dB |
-| Cascade IIP3 | model | model of the extracted core | -9.827 dBm | -12.44 dBm (ff_cold) | at least -15 dBm |
-| Model gain against the transistors | model | model and extracted core | 0.0106 dB | 0.0163 dB (ss_bcs_hot) | at most 0.8 dB |
-| Cascade IIP3, two tones at -40 dBm a tone | twotone | extracted core | -9.554 dBm | -11.65 dBm (ff_cold) | at least -15 dBm |
-| DSB noise figure (swept-DC-LO estimate from .noise) | noise | extracted core | 3.331 dB | 4.684 dB (ss_bcs_hot) | at most 5.5 dB, stretch at most 4 dB at typical |
-| S11, worst over 2.4 to 2.5 GHz | s11 | extracted core | -13.52 dB | -10.32 dB (ss_hot) | at most -7 dB, stretch at most -10 dB at typical |
-| Largest HBT V_CE, normal mode at -26 dBm | conv | extracted core | 1.26 V | 1.393 V (ff_hot) | at most 1.5 V |
+| Conversion gain, -46 dBm | conv | extracted core | 20.13 dB | 17.1 dB (ss_bcs_hot) | at least 16 dB |
+| Gain from a supply ramp through the mode logic | chain | extracted core | 19.61 dB | 17.05 dB (ss_bcs_hot) | at least 16 dB |
+| Compression at -26 dBm | conv | extracted core | 0.1979 dB | 0.3469 dB (ff_cold) | at most 1 dB |
+| Cascade IIP3 | model | model of the extracted core | -9.853 dBm | -12.16 dBm (ff_cold) | at least -15 dBm |
+| Model gain against the transistors | model | model and extracted core | 0.0229 dB | 0.0266 dB (ss_cold) | at most 0.8 dB |
+| Cascade IIP3, two tones at -40 dBm a tone | twotone | extracted core | -9.995 dBm | -11.94 dBm (ff_cold) | at least -15 dBm |
+| DSB noise figure (swept-DC-LO estimate from .noise) | noise | extracted core | 3.21 dB | 4.516 dB (ss_bcs_hot) | at most 5.5 dB, stretch at most 4 dB at typical |
+| S11, worst over 2.4 to 2.5 GHz | s11 | extracted core | -13.62 dB | -10.37 dB (ss_hot) | at most -7 dB, stretch at most -10 dB at typical |
+| Largest HBT V_CE, normal mode at -26 dBm | conv | extracted core | 1.27 V | 1.4 V (ff_hot) | at most 1.5 V |
 | Largest HBT V_CE, TM=01 | testmode | extracted core | 1.323 V | 1.406 V (ff_hot) | at most 1.5 V |
-| Test-mode prediction error | testmode | extracted core | 0.131 dB | 0.3503 dB (ss_bcs_hot) | at most 1 dB |
+| Test-mode prediction error | testmode | extracted core | 0.1315 dB | 0.3498 dB (ss_bcs_hot) | at most 1 dB |
 | TM=10 current at ATEST | tm10 | extracted core | 297.7 uA | 269.6 uA (ss_hot) | at least 242 uA, at most 367 uA |
 | Supply power at typical, VCC and VDDD | power | extracted core | 38.52 mW |  | at most 46 mW |
-| Least Edwards-Sinsky mu, 0.1 to 20 GHz | stability | extracted core | 1.233 | 1.19 (ss_hot) | at least 1 |
-| Gain over eight mismatch samples at tt | conv | extracted core |  | 19.5 dB (tt) | at least 16 dB |
-| LNA optimum source resistance at RFIN | s11 | extracted core | 51.61 ohm | 44.47 to 59.84 ohm | recorded |
+| Least Edwards-Sinsky mu, 0.1 to 20 GHz | stability | extracted core | 1.216 | 1.177 (ss_hot) | at least 1 |
+| Gain over eight mismatch samples at tt | conv | extracted core |  | 19.7 dB (tt) | at least 16 dB |
+| LNA optimum source resistance at RFIN | s11 | extracted core | 51.8 ohm | 44.63 to 60.1 ohm | recorded |
 | Mode logic testbench failures | logic | RTL | 0 |  | at most 0 |
 | Mode logic routing violations | flow | routed gates | 0 |  | at most 0 |
 | Mode logic worst slack, slow Liberty | flow | routed gates | 0.2752 ns |  | at least 0 ns |
@@ -80,21 +75,26 @@ From signoff run signoff/rxfront.toml --release at commit ce86c34.
 
 <!-- end of generated results -->
 
-That release run had R_L at 140 ohm. R_L is 154 ohm since f105bff, and no release run
-has been made since, because row blocker_vce is open (see `signoff/pending`). The last CI
-run at 6958a39 met every other row, with the gain at 17.11 dB (ss_bcs_hot).
+That run ended `SIGNOFF FAIL`: the settle bench of that commit stopped with the step
+too small at one of its twelve points, and blocker_vce is unmet, so the table leaves out
+rows tm01_settle and settle_vce. The settle bench was then rebuilt (*Design notes*, "The
+settle bench stopped at the TG's closing"), and ``signoff sim signoff/rxfront.toml
+settle`` at commit 0d5e91e reads 7.3 to 12.7 ms for tm01_settle and at most 1.406 V for
+settle_vce. Every other row was met at every corner.
 
-The five planted faults are caught in the release runs at commit ce86c34. The open
-transconductor side is caught by the TM=01 DC screen (439 to 598 mV, with 150 mV
-allowed), the open LNA emitter path by the TM=10 monitor (-662 to -163%, with 10%
-allowed), the follower sinks entered at a tenth of their size by the model's IIP3
-(-15.9 to -24.1 dBm), the reserved mode code decoded as the test mode by the logic
-bench (one failure), and the crossed quad collectors by LVS of the drawn core.
+The six planted faults were caught in that run. The open transconductor side is caught
+by the TM=01 DC screen (439 to 598 mV, with 150 mV allowed), the open LNA emitter path
+by the TM=10 monitor (-662 to -163%, with 10% allowed), the follower sinks entered at a
+tenth of their size by the model's IIP3 (-15.9 to -24.4 dBm), the coupling capacitor
+entered at a tenth of its side by the conversion gain (3.3 to 8.4 dB; the fault is now
+aimed at the whole circuit's gain row, which reads 7.19 dB at tt with it), the reserved
+mode code decoded as the test mode by the logic bench (one failure), and the crossed
+quad collectors by LVS of the drawn core (core.toml).
 
-The drawn core passes `signoff run signoff/core.toml --release` at commit ce86c34 (DRC
-clean, LVS match, S11 on the extracted core at every corner). It measures 408 by 334 um.
-`make rules` measures two of the kit's rules on it as margins, LU.b from contacted ties
-only, and at commit 4078d9e it read LU.b with 6.07 um to spare and the space beside wide
+The drawn core passes `signoff run signoff/core.toml` in the CI run at commit ee43760
+(DRC clean, LVS match, S11 on the extracted core at every corner). It measures 408 by
+334 um. `make rules` measures two of the kit's rules on it as margins, LU.b from
+contacted ties only, and in the same run it read LU.b with 6.07 um to spare and the space beside wide
 metal with 0.175 um to spare. *Wiring of the core* describes the drawing, the wire
 estimates and `make balance`. `make wires` solves each wiring path of the core as a resistive mesh on its drawn
 metal and vias, with the sheet and via resistance of the kit's Magic extraction rules
