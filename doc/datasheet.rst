@@ -76,6 +76,8 @@ IBIAS                           90 to 110 uA        rows ibias_vce and ibias_gai
 Supply order                    either              sequence bench, both orders, every corner
 VCC rise time, 0 to 2.5 V       200 ns or longer    sequence bench; 1.579 V at ss_cold with 100 ns
 Mode changes at run time        any order           modes and settle benches, every corner
+ATEST, DC                       0 to 1.2 V          modes, settle and testmode benches at both ends
+ATEST, AC in TM=01              20 mV EMF, 50 ohm   testmode bench (10 MHz, through 100 nF)
 ==============================  ==================  ================================================
 
 The RF rating lies below the 802.11g maximum input of -20 dBm and far below the
@@ -89,7 +91,9 @@ one HBT reaches 1.505 V at ff_hot, so the bench current must stay within 10% of
 100 uA, where every HBT is at or under 1.5 V. A VCC ramp faster than 200 ns lifts the
 mixer input through the LNA's coupling capacitor while the limiter is still starting:
 at ss_cold 100 ns took an IF follower to 1.579 V and 150 ns read 1.362 V (*Design
-notes*, "VCC rise time").
+notes*, "VCC rise time"). ATEST has been run held at 0 and 1.2 V in TM 00, 01 and 10 and
+through every mode change, which is the range a tester's DC block can hold (0 V on a
+fresh insertion, 1.2 V after the TM=10 force); no run covers a level outside it.
 
 Operating modes
 ---------------
