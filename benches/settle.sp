@@ -16,9 +16,10 @@ settle: TM=01 entered with the block charged to block_v, the TG's closing, and T
 * a block of 1 nF in place of the tester's 100 nF
 * The precharge is an RC of some 40 kohm and the block, so its time scales with the
 * block, and the post multiplies by 100. With 100 nF the run needs 25 ms of large steps,
-* and ngspice stopped at the TG's closing with the step too small at four corners; with
-* 1 nF the closing runs at 10 ns steps. The scaling is checked against 100 nF runs in
-* the design notes, "Entering TM=01 at run time". Tied to MIXIN, 1 nF is as stiff as
+* and ngspice stopped at the TG's closing with the step too small at one to three of the
+* twelve points, depending on the step; with 1 nF the closing runs at 10 ns steps. The
+* scaling is checked against 100 nF runs in the design notes, "The settle bench stopped
+* at the TG's closing". Tied to MIXIN, 1 nF is as stiff as
 * 100 nF against the node's picofarads.
 .param c_block = 1n
 

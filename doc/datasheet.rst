@@ -118,7 +118,7 @@ corners (row tm01_settle). Every HBT stays at or under 1.406 V through TM 00, 01
 gate's closing and the return to TM=00 (row settle_vce), and the normal-mode gain is
 within 0.044 dB of its steady value 1 us after each return to TM=00 (row
 modes_gain_recovery, CI run at ee43760 and ``signoff sim`` of the settle bench at
-0d5e91e). The monitor devices conduct in every mode and only their
+0d5e91e, both on the extracted core). The monitor devices conduct in every mode and only their
 collectors are switched (to VDDD outside TM=10), so entering TM=10 moves the LNA
 current by at most 0.34% (ff_hot, row tm10_bias_shift). The decoder, its testbenches and its run through the stock
 OpenROAD flow are described in *Mode logic*.
@@ -363,7 +363,7 @@ Mixer gain screen (TM=01)
    step 3 with the 10 MHz source off, and set TM1 = 0, TM0 = 1. Wait 20 ms, then turn
    the source on: the part precharges the DC block to the mixer input's level and only
    then connects ATEST to the mixer input, in 12.7 ms at the slowest corner (ss_cold,
-   block at 0 V). The runs behind this procedure have the tone off until the gate has
+   block at 0 V, row tm01_settle on the extracted core). The runs behind this procedure have the tone off until the gate has
    closed; none has it on during the precharge.
 2. Keep the LO pins quiet (no LO drive, each pin terminated in 50 ohm). The limiter
    holds the quad in one state, and that state does not hold against a 0 dBm LO.

@@ -569,7 +569,7 @@ times it from the mode change to the TG's closing: 7.3 to 12.7 ms over the corne
 the longest at ss_cold with the block at 0 V, so the datasheet asks for 20 ms. Row
 settle_vce follows every HBT through the precharge, the TG's closing and the return to
 TM=00: at most 1.406 V (ff_hot), the same as in steady TM=01 (``signoff sim
-signoff/rxfront.toml settle`` at 0d5e91e).
+signoff/rxfront.toml settle`` at 0d5e91e, extracted core).
 
 The settle bench stopped at the TG's closing
 --------------------------------------------
@@ -602,5 +602,5 @@ The sequence bench ramps each supply in 200 ns. A faster VCC ramp lifts MIXIN th
 the LNA's coupling capacitor while the limiter is still starting: at ss_cold a 100 ns
 ramp took an IF follower to 1.579 V, 150 ns read 1.362 V and 200 ns 1.260 V, and at tt
 and ff_cold 100 ns read 1.394 and 1.416 V (``signoff sim signoff/rxfront.toml sequence
---at t_rise=100n,150n,200n`` at 0d5e91e, tt, ss_cold and ff_cold only). The datasheet
+--at t_rise=100n,150n,200n`` at 0d5e91e, extracted core, tt, ss_cold and ff_cold only). The datasheet
 gives 200 ns as the shortest VCC rise time.

@@ -79,8 +79,8 @@ def first_rise(t, v, threshold, t_start):
     below = after[v[after] <= threshold]
     if below.size == 0:
         raise ValueError(f"signal never falls to {threshold:g} after {t_start:g} s")
-    rising = below[(below + 1 < t.size)]
-    rising = rising[v[np.minimum(rising + 1, t.size - 1)] > threshold]
+    below = below[below + 1 < t.size]
+    rising = below[v[below + 1] > threshold]
     if rising.size == 0:
         raise ValueError(f"signal does not rise through {threshold:g} between {t_start:g} and {t[-1]:g} s")
     i = rising[0]
