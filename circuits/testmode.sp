@@ -20,8 +20,10 @@ XPTS2 TSP TSN VCC VCC sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u
 
 * TEST shifter rest state
 * Without VDDD neither input pull-down conducts and the bare latch came up with
-* both sides high (TG PMOS on). The diode pulls TSP down first, and the keeper
-* then holds it at ground, so the part rests in normal mode.
+* both sides high (TG PMOS on). The diode pulls TSP down as VCC rises, and the keeper
+* then holds it at ground, so the part comes up in normal mode. It sets the state at
+* power-up only: a test mode latched before VDDD is lost stays latched, because the
+* diode's 1 to 2 uA cannot pull TSP down against XPTS2.
 XNTB TSP TSP GND GND sg13_hv_nmos w=0.3u l=40u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, so it costs 1 to 2 uA only while TSP is high; its gate cap holds TSP down on a fast ramp
 XNTK TSP TSN GND GND sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off once XNTS1 pulls TSN low, so it never fights the latch
 

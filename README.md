@@ -100,13 +100,18 @@ estimates and `make balance`. `make wires` solves each wiring path of the core a
 metal and vias, with the sheet and via resistance of the kit's Magic extraction rules
 (extract style ngspice, typical and the high-end variant hrhc). The high-end figure must
 stay within the path's limit, and the typical figure must equal the path's wire estimate
-in the top level. The crossings of the specification's ranges, run once
-outside CI, are in *Crossings*. At commit e885af2 (R_L 154 ohm) every row was met at every crossing
+in the top level. The crossings of the specification's ranges were run once outside CI
+with the conv, s11, stability, testmode, twotone and noise benches, and their record is
+*Crossings*. At commit e885af2 (R_L 154 ohm) every row of those benches was met at every crossing
 on the extracted redrawn core, with the least margins at gain 19.18 dB (ss_bcs_cold), S11
 -13.3 dB and mu 1.18 (ff_wcs_hot), noise figure 3.32 dB (ff_hot_lv), and V_CE
 1.417 V, IIP3 -11.78 dBm and test-mode error 0.46 dB (ff_wcs_cold). With the bench
 current 10% off, the least gain is 18.55 dB (ss_bcs_cold) and the largest V_CE 1.464 V
-(ff_wcs_cold).
+(ff_wcs_cold). *Crossings* holds no other bench. The blocker bench and the modes bench
+(with its TM=10 force left out) were later run once each at ff_wcs_cold, at commit
+efcde99. There the return from TM=10 to TM=00 with ATEST at 0 V takes an IF follower
+past 1.5 V, and so does a CW input just under the RF rating (*akebi-rxfront datasheet*,
+"Absolute maximum ratings").
 
 ![Drawn core](doc/core_layout.png)
 
