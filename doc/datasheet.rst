@@ -69,8 +69,9 @@ corners of *Electrical characteristics*. With ff devices and wcs passives at -40
 they do not hold: an IF follower passes 1.5 V with a CW input just under the RF
 rating (1.57 V at -22 dBm), and on the return from TM=10 to TM=00 with ATEST at 0 V
 (1.56 V for under a nanosecond, against at most 1.41 V at the six corners). These
-figures come from ``signoff sim`` at commit efcde99, of the blocker bench and of the
-modes bench with its TM=10 force left out.
+figures are ``signoff sim`` runs at commit efcde99 on the extracted core, described in
+*Design notes*, "IF follower past 1.5 V at ff devices with wcs passives, cold", and
+both cases stand in signoff/pending.
 
 ==============================  ==================  ================================================
 Item                            Rating              Basis
@@ -88,16 +89,17 @@ ATEST, AC in TM=01              20 mV EMF, 50 ohm   testmode bench (10 MHz, thro
 
 The RF rating lies below the 802.11g maximum input of -20 dBm and far below the
 802.11b maximum of -10 dBm, at which the IF followers reach 1.73 to 2.05 V over the
-corners and the transconductor 1.73 V at ff_hot (blocker sweep at 6bd442b). The small-signal gain recovers within 0.07 dB 100 ns after
+corners and the transconductor 1.73 V at ff_hot (blocker sweep at 6bd442b, extracted
+core). The small-signal gain recovers within 0.07 dB 100 ns after
 such a blocker, so the part keeps working, but its HBTs are outside the 1.5 V rule
 while the blocker lasts. The row blocker_vce stays open for this (*Design notes*, "A
 blocker breaks the 1.5 V rule"). When VCC comes up with VDDD absent, the level
 shifters rest in normal mode, so the supplies may come up in either order. If VDDD is
 lost while the part is in TM=01 or TM=10, that mode stays latched until VDDD returns
 with the pins low. With VDDD held at 0 V for 5 us in either mode every HBT stayed at or
-under 1.41 V (``signoff sim`` at tt and ff_hot at commit efcde99, of the modes bench with
-VDDD so dropped). With the bench current at 80 uA one HBT reaches 1.505 V at ff_hot
-(``make sweep-ibias`` at 27afdcb), so the bench current must stay within 10% of
+under 1.41 V (``signoff sim`` at tt and ff_hot at commit efcde99 on the extracted core,
+of the modes bench with VDDD so dropped). With the bench current at 80 uA one HBT reaches 1.505 V at ff_hot
+(``make sweep-ibias`` at 27afdcb, extracted core), so the bench current must stay within 10% of
 100 uA, where every HBT is at or under 1.5 V. A VCC ramp faster than 200 ns lifts the
 mixer input through the LNA's coupling capacitor while the limiter is still starting:
 at ss_cold 100 ns took an IF follower to 1.579 V and 150 ns read 1.362 V (*Design

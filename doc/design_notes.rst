@@ -604,3 +604,24 @@ ramp took an IF follower to 1.579 V, 150 ns read 1.362 V and 200 ns 1.260 V, and
 and ff_cold 100 ns read 1.394 and 1.416 V (``signoff sim signoff/rxfront.toml sequence
 --at t_rise=100n,150n,200n`` at 0d5e91e, extracted core, tt, ss_cold and ff_cold only). The datasheet
 gives 200 ns as the shortest VCC rise time.
+
+IF follower past 1.5 V at ff devices with wcs passives, cold
+------------------------------------------------------------
+At ff devices with wcs passives, -40 C and 2.625 V (ff_wcs_cold), where the crossings
+run already had the least V_CE margin (1.417 V), two cases within the ratings take an
+IF follower past 1.5 V. Both were run with ``signoff sim`` at ff_wcs_cold at commit
+efcde99, on the extracted core.
+
+Returning from TM=10 to TM=00 with ATEST at 0 V (the modes bench with its TM=10 force
+left out) kicks ATEST to 0.29 V and MIXIN from 0.98 to 1.21 V as the monitor
+collectors switch back. The IF nodes fall from 1.24 to 0.83 V and xqfn reads 1.564 V
+for 0.45 ns. With the force in, as the modes bench runs, ATEST falls from 1.18 V instead
+and the same return reads 1.412 V. Without the force the six corners read 1.282 to
+1.406 V.
+
+A CW input of -22 dBm, just under the RF rating, takes xqfp to 1.575 V (blocker bench,
+``--at pblk_dbm=-22``), by the rectified transconductor current of "A blocker breaks
+the 1.5 V rule".
+
+Neither case is mended, and no fix has been tried. The datasheet's ratings say they do
+not hold at this crossing, and both cases stand in signoff/pending.

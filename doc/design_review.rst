@@ -227,8 +227,8 @@ signoff/rxfront.toml`` on the commit that holds them.
    * - RV-17
      - With VCC up and VDDD at 0 both level-shifter latches rested with both sides high: TG PMOS on, monitor collectors on ATEST.
      - moderate
-     - A long diode-connected hv NMOS on the normal-mode side of each latch pulls it down as VCC rises, and a keeper holds it there until VDDD arrives and the latch takes over. They cost 1 to 2 uA only while that side is high. They set the state at power-up only, so a test mode stays latched if VDDD is lost.
-     - Rows sequence_rest_mode (levels within 2 mV of normal mode at tt, ss_cold and ff_hot), sequence_gain (0.03 to 0.06 dB) and sequence_vce (1.29 V at ff_hot), both supply orders (``signoff sim`` at merge 81f4dbc). Modes bench with VDDD off 5 us in TM=01 and TM=10, tt and ff_hot at efcde99, every HBT at or under 1.41 V.
+     - A long diode-connected hv NMOS on the normal-mode side of each latch pulls it down as VCC rises, and a keeper holds it there until VDDD arrives and the latch takes over. They cost 1 to 2 uA only while that side is high. They act at power-up only, so a test mode stays latched if VDDD is lost.
+     - Rows sequence_rest_mode (levels within 2 mV of normal mode at tt, ss_cold and ff_hot), sequence_gain (0.03 to 0.06 dB) and sequence_vce (1.29 V at ff_hot), both supply orders (``signoff sim`` at merge 81f4dbc). Modes bench, extracted core, VDDD off 5 us in TM=01 and TM=10, tt and ff_hot at efcde99, every HBT at or under 1.41 V.
    * - RV-18
      - At 80 uA the transconductor reached 1.508 V at ff_hot, and the gain moved -1.6 and +1.1 dB for -20% and +20%.
      - moderate

@@ -27,9 +27,10 @@ specification and the project's own rows, and core.toml holds the drawn core's D
 and extracted S11. The last line of a run is its verdict. Only `SIGNOFF PASS` is signed
 off: every row met at every corner, every planted fault caught, the locked limits
 unchanged. `SIGNOFF OPEN` means that everything that fails stands in signoff/pending,
-which CI prints. It holds one row now: blocker_vce, every HBT at or under 1.5 V during a
--10 dBm CW blocker, unmet after three recorded attempts (*Design notes*, "A blocker
-breaks the 1.5 V rule"). So core.toml ends with `SIGNOFF PASS core` and rxfront.toml
+which CI prints. It holds one row of rxfront.toml, blocker_vce (every HBT at or under
+1.5 V during a -10 dBm CW blocker), unmet after three recorded attempts (*Design notes*,
+"A blocker breaks the 1.5 V rule"). It also holds two cases at the ff_wcs_cold crossing
+that no row of rxfront.toml covers, described below with the crossings. So core.toml ends with `SIGNOFF PASS core` and rxfront.toml
 with `SIGNOFF OPEN rxfront`, and no release run has been made since commit ce86c34,
 where both ended with `SIGNOFF PASS`. The items that are not applicable in rxfront are
 those of a Liberty view, which this analog front end does not have.
@@ -107,11 +108,10 @@ on the extracted redrawn core, with the least margins at gain 19.18 dB (ss_bcs_c
 -13.3 dB and mu 1.18 (ff_wcs_hot), noise figure 3.32 dB (ff_hot_lv), and V_CE
 1.417 V, IIP3 -11.78 dBm and test-mode error 0.46 dB (ff_wcs_cold). With the bench
 current 10% off, the least gain is 18.55 dB (ss_bcs_cold) and the largest V_CE 1.464 V
-(ff_wcs_cold). *Crossings* holds no other bench. The blocker bench and the modes bench
-(with its TM=10 force left out) were later run once each at ff_wcs_cold, at commit
-efcde99. There the return from TM=10 to TM=00 with ATEST at 0 V takes an IF follower
-past 1.5 V, and so does a CW input just under the RF rating (*akebi-rxfront datasheet*,
-"Absolute maximum ratings").
+(ff_wcs_cold). *Crossings* holds no other bench. Two later runs at ff_wcs_cold show
+that the return from TM=10 to TM=00 with ATEST at 0 V takes an IF follower past 1.5 V,
+and so does a CW input just under the RF rating (*Design notes*, "IF follower past
+1.5 V at ff devices with wcs passives, cold", which names the runs).
 
 ![Drawn core](doc/core_layout.png)
 
